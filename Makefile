@@ -1,0 +1,40 @@
+# hosramp build and tests
+PYTHON ?= python3
+BUILD := build
+
+RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
+COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
+
+.PHONY: all rtl bench test test-python test-rtl test-cosim clean
+
+all: rtl bench
+
+test: test-python test-rtl test-cosim
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# d_cosim images, product and whole-circuit window lengths
+rtl: $(COSIM_IMAGES)
+
+$(BUILD)/rtl/hosramp_w%.vvp: $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s hosramp_cosim -Phosramp_cosim.SIGNAL_CODES=$* -o $@ $(RTL)
+
+# aggregate column of the whole-circuit benches
+COLUMN_CELLS := spice/col_core.spice spice/comp_pre.spice spice/comp_cs.spice spice/ls_down.spice
+
+bench: $(BUILD)/bench/col_agg.spice
+
+$(BUILD)/bench/col_agg.spice: benches/make_aggregate.py $(COLUMN_CELLS)
+	mkdir -p $(@D)
+	$(PYTHON) benches/make_aggregate.py --top col_core --output $@ $(COLUMN_CELLS)
+
+test-rtl:
+	$(PYTHON) tests/rtl/run_rtl.py
+
+test-cosim: rtl
+	$(PYTHON) tests/spice/check_cosim.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,140 @@
+"""CDS codes of the whole-circuit bench, and the codes predicted from the recorded ramp and pixel line."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .wave import MeasurementError, crossings, first_crossing, value_at
+
+LEAD_CODES = 40
+RESET_CODES = 128
+CODE_BITS = 11
+
+
+@dataclass
+class Row:
+    code: int
+    predicted: float
+    reset_flip: float
+    signal_flip: float
+    reset_margin: float
+    codes_left: float
+    lsb_mv: float
+    kick_mv: float
+
+    @property
+    def error(self):
+        return self.code - self.predicted
+
+
+def midpoint(signal):
+    signal = np.asarray(signal, dtype=float)
+    low, high = float(signal.min()), float(signal.max())
+    if high - low < 0.1:
+        raise MeasurementError(f"logic signal never switches ({low:.3g} to {high:.3g} V)")
+    return 0.5 * (low + high)
+
+
+def clock_edges(time, clk):
+    edges = crossings(time, clk, midpoint(clk), "rise")
+    if len(edges) < 3:
+        raise MeasurementError("fewer than three clock edges")
+    return edges, float(np.median(np.diff(edges)))
+
+
+def launch_edge(edges, when):
+    """The last clock edge at or before when: the edge that launched a logic output."""
+    before = edges[edges <= when]
+    if len(before) == 0:
+        raise MeasurementError(f"no clock edge before {when:g}")
+    return float(before[-1])
+
+
+def decode(bits):
+    """Two's complement value of bits given least significant first."""
+    value = sum(int(bit) << index for index, bit in enumerate(bits))
+    if bits[-1]:
+        value -= 1 << len(bits)
+    return value
+
+
+def read_code(data, when, threshold):
+    bits = []
+    for index in range(CODE_BITS):
+        name = f"code{index}"
+        if name not in data:
+            raise MeasurementError(f"missing vector {name}")
+        bits.append(value_at(data["time"], data[name], when) > threshold)
+    return decode(bits)
+
+
+def ramp_kick(time, ramp, flip, period):
+    """Largest distance of the ramp from the line fitted over the codes before a flip, in volts."""
+    fit_span = (time >= flip - 40 * period) & (time <= flip - 15 * period)
+    look = (time > flip - 15 * period) & (time <= flip + 20 * period)
+    if fit_span.sum() < 4 or look.sum() < 2:
+        raise MeasurementError(f"too few points around the flip at {flip:g}")
+    slope, offset = np.polyfit(time[fit_span], ramp[fit_span], 1)
+    return float(np.max(np.abs(ramp[look] - (slope * time[look] + offset)))), float(slope)
+
+
+def measure_rows(data, signal_codes):
+    """Every converted row of a whole-circuit run, in order."""
+    time = data["time"]
+    for name in ("ramp", "pix", "az", "ramp_en", "clk", "cmp", "valid", "agg_cmp"):
+        if name not in data:
+            raise MeasurementError(f"missing vector {name}")
+
+    edges, period = clock_edges(time, data["clk"])
+    az_falls = crossings(time, data["az"], midpoint(data["az"]), "fall")
+    en_rises = crossings(time, data["ramp_en"], midpoint(data["ramp_en"]), "rise")
+    cmp_level = midpoint(data["cmp"])
+    agg_level = midpoint(data["agg_cmp"])
+    valid_level = midpoint(data["valid"])
+    valid_rises = crossings(time, data["valid"], valid_level, "rise")
+    total = data["ramp"] + data["pix"]
+
+    rows = []
+    for az_fall in az_falls:
+        later = en_rises[en_rises > az_fall]
+        if len(later) < 2:
+            break
+        reset_start = launch_edge(edges, later[0]) + LEAD_CODES * period
+        signal_start = launch_edge(edges, later[1]) + LEAD_CODES * period
+        reset_end = reset_start + RESET_CODES * period
+        signal_end = signal_start + signal_codes * period
+        results = valid_rises[valid_rises > signal_end]
+        if len(results) == 0 or results[0] > signal_end + 20 * period:
+            raise MeasurementError(f"no valid after the signal window ending at {signal_end:g}")
+
+        # constant crossing point: ramp plus pixel back at its auto-zero sum
+        level = value_at(time, total, az_fall)
+        reset_ideal = first_crossing(time, total, level, "rise", later[0], reset_end + LEAD_CODES * period,
+                                     "ramp plus pixel (reset)")
+        signal_ideal = first_crossing(time, total, level, "rise", later[1], signal_end + LEAD_CODES * period,
+                                      "ramp plus pixel (signal)")
+        predicted = (signal_ideal - signal_start) / period - (reset_ideal - reset_start) / period
+
+        reset_flip = (first_crossing(time, data["cmp"], cmp_level, "rise", later[0] + period, reset_end,
+                                     "cmp (reset)") - reset_start) / period
+        signal_flip = (first_crossing(time, data["cmp"], cmp_level, "rise", later[1] + period, signal_end,
+                                      "cmp (signal)") - signal_start) / period
+
+        code = read_code(data, results[0] + period / 2, midpoint(data["valid"]))
+
+        kick = 0.0
+        slope = None
+        for start, stop in ((later[0], reset_end), (later[1], signal_end)):
+            flips = crossings(time, data["agg_cmp"], agg_level, "rise", start + period, stop)
+            if len(flips) == 0:
+                raise MeasurementError(f"the aggregate column does not flip between {start:g} and {stop:g}")
+            size, slope = ramp_kick(time, data["ramp"], float(flips[0]), period)
+            kick = max(kick, size)
+
+        rows.append(Row(code=code, predicted=predicted, reset_flip=reset_flip, signal_flip=signal_flip,
+                        reset_margin=min(reset_flip, RESET_CODES - reset_flip),
+                        codes_left=signal_codes - signal_flip, lsb_mv=slope * period * 1e3,
+                        kick_mv=kick * 1e3))
+    if not rows:
+        raise MeasurementError("no converted row found")
+    return rows

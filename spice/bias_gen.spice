@@ -1,0 +1,32 @@
+* bias_gen: 2 uA reference into two PMOS legs, ramp (vbr, vbrc) and columns (vbp, vbpc)
+.subckt bias_gen vdd vss iref vbr vbrc vbp vbpc
+
+* reference diode and sinks
+XMN0 iref iref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN1 nrc iref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2 nr iref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN3 npc iref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN4 vbp_d iref vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ramp leg: cascode gate diode, W/L a quarter of the unit for about 0.5 V across the unit
+XMP1 nrc nrc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ramp leg: unit source (2 uA) and its cascode, gate taken from the cascode drain
+XMP2 xr nr vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP3 nr nrc xr vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ramp leg filter, about 1 Mohm and 3.7 pF (45 kHz), so column kicks and reference noise stay off the ramp
+XRR1 nr vbr vss rhigh w=0.5u l=40u b=7
+XRR2 nrc vbrc vss rhigh w=0.5u l=40u b=7
+XCR1 vdd vbr cap_cmim w=50u l=50u
+XCR2 vdd vbrc cap_cmim w=50u l=50u
+
+* columns leg: same pair, decoupled to vdd, since 256 columns hang on these lines
+XMP4 npc npc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5 xp vbp_d vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP6 vbp_d npc xp vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRP1 vbp_d vbp vss rhigh w=0.5u l=4u
+XRP2 npc vbpc vss rhigh w=0.5u l=4u
+XCP1 vdd vbp cap_cmim w=40u l=40u
+XCP2 vdd vbpc cap_cmim w=40u l=40u
+
+.ends bias_gen

@@ -1,0 +1,38 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("make_aggregate", ROOT / "benches" / "make_aggregate.py")
+make_aggregate = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_aggregate)
+
+
+def widened():
+    text = (ROOT / "tests" / "cases" / "aggregate_cell.spice").read_text()
+    return make_aggregate.aggregate([text], "top")
+
+
+def test_devices_are_widened_and_cells_renamed():
+    out = widened()
+    assert ".subckt top_x255 a b vss" in out
+    assert "X1 a b vss leaf_x255" in out
+    assert "XM1 a b vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=255 mm_ok=0" in out
+    assert "m=510" in out
+    assert "w=4590u" in out and "c=510f" in out
+
+
+def test_leaf_comes_before_its_parent():
+    out = widened()
+    assert out.index(".subckt leaf_x255") < out.index(".subckt top_x255")
+
+
+def test_unknown_device_fails():
+    with pytest.raises(make_aggregate.AggregateError):
+        make_aggregate.aggregate([".subckt top a\nXR1 a 0 rhigh w=1u l=1u\n.ends\n"], "top")
+
+
+def test_missing_top_fails():
+    with pytest.raises(make_aggregate.AggregateError):
+        make_aggregate.aggregate([".subckt leaf a\n.ends\n"], "top")
