@@ -33,3 +33,70 @@ Planted body-effect fault stopped the bench instead of failing it
    With the buffer's n-well tied to vdd the follower gain falls to about 0.69, so 1300 codes no longer
    spanned 1.0 V and the measurement raised an error. ramp_inl now runs 1800 codes, and the same fault
    then reads inl_mv = 4.71 (an ad-hoc tt run, not yet a ``[[fault]]`` entry).
+
+Comparator core
+---------------
+
+Hysteresis read as delay
+   A slow sweep at 1 mV/us gave 1.15 mV of apparent hysteresis, which is the comparator's delay in both
+   directions rather than a latch. The hyst bench now sweeps at 0.25, 0.5 and 1 mV/us and fits the width
+   with a quadratic in the slope, so the figure is the zero-slope value. At tt it agrees with a DC sweep
+   up and down to about 0.02 mV. A square-root fit landed 0.2 to 0.5 mV negative and was dropped.
+
+Hysteresis row with a lone maximum
+   A measured hysteresis can come out slightly negative from the fit, and a lone max is not met by a
+   negative figure. The row comparator_hysteresis bounds the figure on both sides at 0.25 mV.
+
+Droop read during settling
+   The first droop figure at tt was 0.1 mV because INP was still settling about 100 ns after the pixel
+   returned. The pixel and ramp now return at 17.0 us and the droop is read at 18.0 us (-0.005 mV).
+
+Loop gain with one side broken
+   Breaking only the inp side of the auto-zero loop gave a loop gain below 1, because the other side's
+   loop swamps the cross-coupled load. stab_az breaks the loop in differential mode, with two copies of
+   col_core sharing one operating point, so col_core itself is not edited for the measurement.
+
+Logic and cosimulation
+----------------------
+
+Kit cells dominate the cosimulation time
+   The first smoke run took 5 min of CPU for two rows. The PSP models of the kit standard cells around the
+   bridges cost far more than the cosimulation itself (0.5 s). Inverted digital nodes halved the number of
+   cells, and a 10 ns maximum step in the smoke deck brought it to about 5 s per simulated us.
+
+Icarus crashes on a queue in an automatic task
+   ``.size()`` of a queue declared inside an automatic task segfaults vvp in Icarus 13. The testbench keeps
+   its queues at module scope.
+
+``$isunknown`` on a concatenation
+   In Icarus 13 ``$isunknown`` returns 1 for a concatenation whose bits are all known. The testbench
+   checks for unknowns with an XOR reduction compared against ``1'bx``.
+
+Whole circuit
+-------------
+
+Operating point failed with the logic attached
+   The first code run stopped at the operating point with every node at NaN. The digital outputs are
+   low at the operating point because the logic's reset reaches the bridges only after time zero, so az
+   and azb were both low, both auto-zero switches were open, and the capacitor-only inputs of the column
+   and of the aggregate had no DC path. The whole-circuit decks now start those four inputs at 0.8 V with
+   ``.ic``, near their auto-zero level, and the auto-zero phase of the first row settles the rest.
+
+Bias lines kicked by the aggregate's flips
+   With 2.4 pF of decoupling, the flip of the aggregate column (255 comp_cs outputs and tails) threw vbpc
+   by +230 mV and -140 mV, and the columns' leg, which has only 2 uA, took microseconds to restore it. The
+   column under test then sat with its comp_cs output high through auto-zero, and the first row's N_reset
+   was 67 codes against 41 in the second. vbp and vbpc now carry 100 pF each to vdd. A flip then moves
+   vbpc by about 20 mV and vbp by 9 mV, and the code error at tt fell from 0.88 to 0.21 LSB.
+
+First row after start-up
+   The first row still reads N_reset 10 to 20 codes higher than the second (52.8 against 42.2 at tt),
+   because its park and pre-ramp start from the operating point while a later row starts from the
+   previous row's result phase. The CDS code is not affected (errors of 0.13 and 0.21 LSB at tt), because
+   both windows of a row see the same ramp.
+
+Code bench CPU time
+   A code run takes about 10.5 min of CPU at tt against the plan's 5 min. The time goes into device
+   evaluation (80 % of it) at about 42 timepoints per clock period, set by the breakpoints of the 200 ps
+   clock edges, over roughly 350 PSP devices. XSPICE forces trtol to 1 whenever an A device is present, so
+   the usual way of loosening the step control is closed. Not fixed in this first cut.

@@ -26,7 +26,9 @@ XMP5 xp vbp_d vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMP6 vbp_d npc xp vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRP1 vbp_d vbp vss rhigh w=0.5u l=4u
 XRP2 npc vbpc vss rhigh w=0.5u l=4u
-XCP1 vdd vbp cap_cmim w=40u l=40u
-XCP2 vdd vbpc cap_cmim w=40u l=40u
+* 100 pF each: 255 comp_cs and tail cascodes kick about 1.2 pC into vbpc when a row flips,
+* and the leg has only 2 uA to restore it, so the charge must land on a large capacitor.
+XCP1 vdd vbp cap_cmim w=258u l=258u
+XCP2 vdd vbpc cap_cmim w=258u l=258u
 
 .ends bias_gen

@@ -66,7 +66,35 @@ def run_width(width):
     return results, problems
 
 
+def figures():
+    """The dark early-crossing case as figures: its code less the expected -N_reset, at each width."""
+    worst = None
+    for width in WIDTHS:
+        results, problems = run_width(width)
+        if problems:
+            for problem in problems:
+                print(f"ERROR {problem}", file=sys.stderr)
+            return 1
+        detail = results[f"dark_early_w{width}"][1]
+        match = re.search(r"expected=(-?\d+) got=(-?\d+)", detail)
+        if not match:
+            print(f"ERROR w{width}: unparsed dark_early result {detail!r}", file=sys.stderr)
+            return 1
+        error = int(match.group(2)) - int(match.group(1))
+        print(f"dark_early_error_w{width} = {error}")
+        worst = error if worst is None or abs(error) > abs(worst) else worst
+    print(f"dark_early_error = {worst}")
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["--figures"]:
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                print(f"{tool} not found", file=sys.stderr)
+                return 1
+        BUILD.mkdir(parents=True, exist_ok=True)
+        return figures()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"{tool} not found")

@@ -1,0 +1,122 @@
+hosramp design description
+==========================
+
+hosramp digitises one pixel column with a 10-bit single-slope conversion and digital CDS. The pixel line
+and the ramp couple through two equal MIM capacitors (C1 from the pixel, C2 from the ramp) onto the
+comparator input INP, and a third capacitor C3 = C1 + C2 holds INN at the voltage sampled during
+auto-zero. The pixel falls with light while the ramp rises, so INP comes back to its auto-zero voltage
+exactly when the ramp has risen by the pixel swing. Both decisions of a row happen at that one voltage and
+on the same slope, so the comparator's offset, delay and sampled kT/C cancel in CDS and the column's fixed
+pattern rests on C1/C2.
+
+Every analog device is sg13_hv MOS on vdd (3.0 to 3.6 V). The logic runs from vddl (1.08 to 1.32 V).
+
+Blocks
+------
+
+Each block is one hand-written subcircuit in ``spice/``. The ramp path and the bias are shared by 256
+columns, and col_core with its children is the column.
+
+========= ======================================= =========================================================
+block     ports                                   design
+========= ======================================= =========================================================
+bias_gen  vdd vss iref vbr vbrc vbp vbpc          NMOS diode for the 2 uA reference, two PMOS legs of a
+                                                  2 uA unit (w=4u l=4u) with a wide-swing cascode line.
+                                                  The ramp leg is filtered by about 1 Mohm and 3.7 pF, the
+                                                  columns' leg is decoupled with 2.4 pF to vdd.
+ramp_gen  vdd vss vbr vbrc rng en rst vrc         two identical 1 uA branches, each four strings of eight
+                                                  unit devices with a cascode, steered into a 21.0 pF
+                                                  cap_cmim or dumped to vss; NMOS reset switch on vrc.
+ramp_buf  vdd vss vbr vbrc vin ramp               PMOS follower (1600u/1u) in its own n-well, tied to its
+                                                  source, on a cascoded 500 uA bias of 250 units.
+comp_pre  vdd vss vbp vbpc inp inn dp dn          PMOS pair (20u/1u) on a cascoded 4 uA tail, NMOS diode
+                                                  loads with a cross-coupled pair at 0.775 of their width.
+comp_cs   vdd vss vbp vbpc in out                 NMOS common source on dp, cascoded 2 uA PMOS load,
+                                                  MIM band limit for a pole near 1.5 MHz.
+ls_down   vdd vddl vss in out                     3.3 V inverter, then an hv inverter on vddl.
+ls_up     vdd vddl vss in out                     cross-coupled shifter to vdd with a tapered output stage
+                                                  for a 3 pF line.
+col_core  vdd vddl vss vbp vbpc pix ramp az azb   C1 = C2 = 2.0 pF and C3 = 4.0 pF, all of 0.5 pF units;
+          cmp                                     auto-zero switches (1u/1u) with half-size dummies on
+                                                  azb; comp_pre, comp_cs and ls_down.
+========= ======================================= =========================================================
+
+The logic is SystemVerilog in ``rtl/``. hosramp_seq steps through the row, hosramp_counter is the 11-bit
+signed up/down counter and hosramp_ctrl joins them with the two-flop synchronisers on cmp, start and
+range_sel. In the ngspice runs the logic is loaded through d_cosim with Icarus (``hosramp_cosim``, one input
+and one output vector), and every bridge output enters the analog side through a kit standard cell on vddl
+and an ls_up.
+
+Conversion timing
+-----------------
+
+One cycle is 10 ns and one code is one cycle. A row lasts 676 + S cycles, where S is the signal window's
+length (1024 in the product, 256 in the whole-circuit benches), so 1700 cycles (17.0 us) in the product.
+
+=============== ============================================================================
+cycles          action
+=============== ============================================================================
+0 to 9          park: ramp_rst and az asserted
+10 to 69        pre-ramp: ramp_en for 40 lead and 20 offset codes
+70 to 219       auto-zero with the ramp held
+220 to 239      release: az low, azb high, INP floats
+240 to 249      return: ramp_rst
+250 to 417      reset ramp: 40 lead cycles, then the 128-code reset window (290 to 417)
+418 to 627      transfer: ramp_rst throughout, tx_win from 428
+628 to 667+S    signal ramp: 40 lead cycles, then the S-code signal window
+668+S to 675+S  result: valid for 8 cycles, ramp_rst
+=============== ============================================================================
+
+ramp_rst is released on the same edge that raises ramp_en, so both counted ramps start from the same
+release of the reset switch. rng is taken from range_sel once a row. A row begins when the sequencer is
+idle or in a row's last cycle and the synchronised start is high, so a start held high converts rows back
+to back. code is loaded on the edge that raises valid and holds until the next result.
+
+In each window the counter counts every code up to and including the one in which it first sees a rising
+edge of the synchronised cmp. A cmp still high from the previous phase is ignored, and INP going far past
+the crossing later in the ramp cannot stop the count twice. The synchroniser adds the same two cycles to
+both windows, so the counted N_reset is the crossing code plus the comparator delay plus 3, and this
+cancels in CDS. The code is clamped at +1023.
+
+When a window closes with no rising edge, the level of cmp decides. With cmp high the ramp crossed before
+the window opened, and the window counts 0. With cmp low there was no crossing, and the row reads 1023. A
+saturated pixel (no signal crossing) and a sun-lit pixel whose reset level fell after auto-zero (no reset
+crossing) therefore read white in every column alike, while a dark pixel whose signal crossing comes a few
+codes before the window opens reads -N_reset (for example -5) instead of turning white.
+
+Departures from the plan
+------------------------
+
+The integrating capacitor of ramp_gen is 21.0 pF instead of 20 pF. The stacked unit sources deliver
+2.089 uA rather than 2.000 uA, and the larger capacitor brings the slope back to 97.7 mV/us at tt.
+
+The ramp_gen branches dump to vss when en is low, not to a node near vrc. Every ramp starts from reset at
+0 V, so a branch's drain sits near 0 V on both sides of the en edge and the cascode stays saturated. The
+start step left at tt is about 0.03 mV.
+
+The ramp line spans about 0.8 V to 2.0 V instead of 1.0 V to 2.4 V, because the wide follower (chosen for
+C/gm below 50 ns) has a lower source-gate voltage. This leaves more headroom for the cascoded bias at
+3.0 V.
+
+comp_cs is 5 % wider than balance, so its output rests low during auto-zero. This costs about 5 codes of
+N_reset.
+
+Whole-circuit benches
+---------------------
+
+The code and code_fs1 benches run every analog block as transistors with the logic in d_cosim. The pixel is
+a bench model (``benches/pixel.spice``): a PWL floating-diffusion voltage through 10 kohm into an hv NMOS
+source follower, a row switch, a mirrored 4 uA column sink and a 2 pF line. The other 255 columns are one
+aggregate column, the same netlist with every device 255 times as wide and mm_ok = 0, generated by
+``benches/make_aggregate.py`` at build time. Its C2 and C1 are the ramp line's load of the 255 columns, so
+no separate lumped load is needed, and its comparator shares vbp and vbpc with the column under test.
+
+The aggregate's line steps up by two codes just after release, so it flips two codes before the column
+under test in the reset ramp. In the 40 mV row it swings with the column and flips two codes before it in
+the signal ramp too, where its kick cancels in CDS. In the 80 mV row and in code_fs1 it stays dark, so it
+flips next to the column only in the reset ramp, and its kick on the ramp and on vbp shows up in the code.
+
+The predicted code comes from the recorded ramp and pixel line. With C1 = C2 the comparator input is back
+at its auto-zero voltage when ramp plus pixel equals their sum at the end of auto-zero, so the predicted
+count in each window is the time of that crossing after the window's first code, and the predicted code is
+the signal count less the reset count.
