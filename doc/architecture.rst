@@ -23,9 +23,10 @@ block     ports                                   design
 bias_gen  vdd vss iref vbr vbrc vbp vbpc          NMOS diode for the 2 uA reference, two PMOS legs of a
                                                   2 uA unit (w=4u l=4u) with a wide-swing cascode line.
                                                   The ramp leg is filtered by about 1 Mohm and 3.7 pF, the
-                                                  columns' leg is decoupled with 2.4 pF to vdd.
+                                                  columns' leg is decoupled with 100 pF to vdd on each line.
 ramp_gen  vdd vss vbr vbrc rng en rst vrc         two identical 1 uA branches, each four strings of eight
-                                                  unit devices with a cascode, steered into a 21.0 pF
+                                                  unit devices (written as m=4) with a cascode, steered
+                                                  into a 21.0 pF
                                                   cap_cmim or dumped to vss; NMOS reset switch on vrc.
 ramp_buf  vdd vss vbr vbrc vin ramp               PMOS follower (1600u/1u) in its own n-well, tied to its
                                                   source, on a cascoded 500 uA bias of 250 units.
@@ -100,6 +101,11 @@ C/gm below 50 ns) has a lower source-gate voltage. This leaves more headroom for
 
 comp_cs is 5 % wider than balance, so its output rests low during auto-zero. This costs about 5 codes of
 N_reset.
+
+The columns' bias lines vbp and vbpc carry 100 pF each to vdd, far more than the plan's decoupling. When a
+row flips, the cascode and tail devices of 255 columns throw about 1.2 pC into vbpc, and the columns' leg
+has only 2 uA to restore it, so the charge must land on a large capacitor. The two capacitors take about
+0.13 mm2, shared by the 256 columns.
 
 Whole-circuit benches
 ---------------------

@@ -80,7 +80,11 @@ Operating point failed with the logic attached
    low at the operating point because the logic's reset reaches the bridges only after time zero, so az
    and azb were both low, both auto-zero switches were open, and the capacitor-only inputs of the column
    and of the aggregate had no DC path. The whole-circuit decks now start those four inputs at 0.8 V with
-   ``.ic``, near their auto-zero level, and the auto-zero phase of the first row settles the rest.
+   ``.ic``, near their auto-zero level, and the auto-zero phase of the first row settles the rest. The
+   operating point still converges only through ngspice's transient fallback after gmin and source
+   stepping fail, which signoff notes on the code bench. The first row's park and auto-zero phases settle
+   the circuit before any counted code, so the rows are not affected, but a true DC solution is still
+   open.
 
 Bias lines kicked by the aggregate's flips
    With 2.4 pF of decoupling, the flip of the aggregate column (255 comp_cs outputs and tails) threw vbpc
@@ -96,7 +100,9 @@ First row after start-up
    both windows of a row see the same ramp.
 
 Code bench CPU time
-   A code run takes about 10.5 min of CPU at tt against the plan's 5 min. The time goes into device
-   evaluation (80 % of it) at about 42 timepoints per clock period, set by the breakpoints of the 200 ps
-   clock edges, over roughly 350 PSP devices. XSPICE forces trtol to 1 whenever an A device is present, so
-   the usual way of loosening the step control is closed. Not fixed in this first cut.
+   A code run takes 644 s of CPU at tt against the plan's 5 min, and code_fs1 328 s against 3 min. About
+   80 % of the time goes into device evaluation, at about 42 timepoints per clock period, which the
+   breakpoints of the 200 ps clock edges set, over about 200 PSP devices. XSPICE forces trtol to 1
+   whenever an A device is present, so the usual way of loosening the step control is closed. Writing the
+   ramp generator's unit strings as m=4 devices removed 48 transistors but did not shorten the run
+   noticeably (631 s before, 644 s after, with the bias change in between). Not fixed in this first cut.

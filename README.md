@@ -28,7 +28,38 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), the rev
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet) and were made by the run of
+`signoff run signoff/hosramp.toml` inside `.ci/run` on commit 3ceddd3, whose circuits, benches and logic are
+those of this tree. The whole-circuit rows run every analog block as transistors with the logic in d_cosim.
+The comparator noise is an estimate from `.noise` at the decision point, because ngspice has no periodic noise
+analysis.
+
+| row | limit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|
+| code_error_40mV (LSB) | -2 to 2 | -0.13 | -0.56 | -0.05 | schematic |
+| code_error_80mV (LSB) | -2 to 2 | -0.21 | -0.35 | 0.01 | schematic |
+| reset_crossing_inside (codes) | at least 1 | 42.2 | 41.2 | 43.4 | schematic |
+| code_error_full_range, 1.0 V range, 120 mV (LSB) | -2 to 2 | -0.03 | | | schematic |
+| column_fpn, 30 seeds (LSB rms) | at most 0.5 | | 0.238 | 0.245 | schematic, the row asks for extracted |
+| column_fpn_half_range, stretch (LSB rms) | at most 0.5 | | 0.249 | 0.240 | schematic |
+| ramp_inl (mV) | at most 1 | 0.028 | 0.006 | 0.075 | schematic |
+| range_ratio, 30 seeds, least to greatest | 1.98 to 2.02 | 1.9954 to 2.0027 | 1.9949 to 2.0033 | 1.9959 to 2.0023 | schematic |
+| comparator_noise, 27 C and 105 C (mV rms) | at most 0.5 | 0.170, 0.200 | | | schematic, the row asks for extracted |
+| column_power (uW) | at most 100 | 20.4 | | | schematic, the row asks for extracted |
+| autozero_loop_stability (deg) | at least 60 | 95.5 | 95.5 | 95.4 | schematic |
+| comparator_hysteresis, own row (mV) | -0.25 to 0.25 | 0.017 | 0.033 | 0.027 | schematic |
+| dark_pixel_early_crossing, own row (LSB) | -0.5 to 0.5 | 0 | | | RTL in Icarus |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | |
+
+The code bench also prints the reset flip of each row, the codes left in the signal window and the ramp's
+kick at the aggregate column's flip. In the same run the 80 mV row flipped at reset code 42.2 (tt), 41.2
+(slow_cold) and 43.4 (fast_hot) and left 53, 40 and 68 codes of the 256-code window, and the kick was at
+most 0.053 LSB. The first row of a run reads N_reset 10 to 20 codes higher than the second (52.8 at tt,
+64.2 at fast_hot), because it starts from the operating point.
+
+What is not built yet stands in `signoff/pending`: the column model and its agreement row, the logic bench
+and reset test, the OpenROAD flow, the layout of col_core (so column_fpn, comparator_noise and column_power
+are judged on the schematic), and the four planted faults. The run ends in SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -61,4 +92,26 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing it
 `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds everything, runs `make test` and
 then `signoff run` on each configuration in `signoff/`.
 
-CI_TIME
+## CPU time
+
+One run at one corner, ngspice on one thread (`set num_threads=1`), timed by re-running the decks of the CI run
+above on this machine. The plan's targets stand beside them.
+
+| bench | CPU time | plan's target |
+|---|---|---|
+| code (tt) | 644 s | 5 min, missed |
+| code_fs1 (tt) | 328 s | 3 min, missed |
+| fpn (one seed, slow_cold) | 1.9 s | 45 s |
+| fpn_half (one seed, slow_cold) | 1.9 s | 45 s |
+| ramp_inl (tt) | 2.8 s | 1 min |
+| ramp_ratio (one seed, tt) | 1.0 s | 20 s |
+| noise (tt, 27 C) | 0.5 s | 30 s |
+| power (tt) | 2.7 s | 1 min |
+| stab_az (tt) | 0.6 s | 30 s |
+| hyst (tt) | 4.3 s | 30 s |
+
+The whole-circuit benches miss their targets by about a factor of two. Most of the time goes into evaluating
+the transistor models at about 42 timepoints per clock period, set by the 200 ps clock edges, and XSPICE forces
+trtol to 1 whenever a d_cosim device is present (see doc/design_notes.rst).
+
+The whole of `.ci/run` took 11 minutes on 8 cores, in a fresh clone with an empty HOME.
