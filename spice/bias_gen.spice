@@ -30,5 +30,10 @@ XRP2 npc vbpc vss rhigh w=0.5u l=4u
 * and the leg has only 2 uA to restore it, so the charge must land on a large capacitor.
 XCP1 vdd vbp cap_cmim w=258u l=258u
 XCP2 vdd vbpc cap_cmim w=258u l=258u
+* wire loads; vbp and vbpc run across the 256 columns, about 1.3 mm each
+XWBR vbr vss cparasitic c=20f
+XWBRC vbrc vss cparasitic c=20f
+XWBP vbp vss cparasitic c=300f
+XWBPC vbpc vss cparasitic c=300f
 
 .ends bias_gen

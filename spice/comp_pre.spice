@@ -18,5 +18,8 @@ XMD2 dn dn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 * cross-coupled pair at 0.775 of the diodes, so no hysteresis
 XMX1 dp dn vss vss sg13_hv_nmos w=1.55u l=4u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
 XMX2 dn dp vss vss sg13_hv_nmos w=1.55u l=4u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
+* wire loads
+XWCS cs vss cparasitic c=5f
+XWXT xt vss cparasitic c=5f
 
 .ends comp_pre

@@ -8,5 +8,7 @@ XMN1 mid in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88
 * output inverter on vddl, wide PMOS since it sees only vddl of gate drive at -40 C
 XMP2 out mid vddl vddl sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMN2 out mid vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* wire load
+XWMID mid vss cparasitic c=2f
 
 .ends ls_down

@@ -18,5 +18,9 @@ XMN3 yb y vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XMP3 yb y vdd vdd sg13_hv_pmos w=7u l=0.45u ng=2 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMN4 out yb vss vss sg13_hv_nmos w=24u l=0.45u ng=6 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XMP4 out yb vdd vdd sg13_hv_pmos w=56u l=0.45u ng=14 as=19.04p ad=19.04p ps=112.68u pd=112.68u
+* wire loads
+XWX x vss cparasitic c=5f
+XWY y vss cparasitic c=5f
+XWYB yb vss cparasitic c=5f
 
 .ends ls_up

@@ -54,5 +54,9 @@ XMR vrc rst vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * The stacked sources give 2.09 uA, not 2.00 uA, so the capacitor is sized up from 20 pF to bring
 * the slope at the ramp line back to 97.7 mV/us at tt.
 XC1 vrc vss cap_cmim w=118.4u l=118.4u
+* wire loads
+XWVRC vrc vss cparasitic c=20f
+XWDA da vss cparasitic c=10f
+XWDB db vss cparasitic c=10f
 
 .ends ramp_gen
