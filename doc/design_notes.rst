@@ -91,12 +91,13 @@ Bias lines kicked by the aggregate's flips
    by +230 mV and -140 mV, and the columns' leg, which has only 2 uA, took microseconds to restore it. The
    column under test then sat with its comp_cs output high through auto-zero, and the first row's N_reset
    was 67 codes against 41 in the second. vbp and vbpc now carry 100 pF each to vdd. A flip then moves
-   vbpc by about 20 mV and vbp by 9 mV, and the code error at tt fell from 0.88 to 0.21 LSB.
+   vbpc by about 20 mV and vbp by 9 mV, and the 80 mV row's code error at tt fell from 0.88 to 0.21 LSB
+   (``signoff sim`` runs of code at tt before and after, both without the blocks' wire loads).
 
 First row after start-up
-   The first row still reads N_reset 10 to 20 codes higher than the second (52.8 against 42.2 at tt),
+   The first row still reads N_reset 4 to 21 codes higher than the second (53.0 against 42.4 at tt),
    because its park and pre-ramp start from the operating point while a later row starts from the
-   previous row's result phase. The CDS code is not affected (errors of 0.13 and 0.21 LSB at tt), because
+   previous row's result phase. The CDS code is not affected (errors of -0.31 and 0.42 LSB at tt in the CI run), because
    both windows of a row see the same ramp.
 
 Code bench CPU time

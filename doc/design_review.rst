@@ -27,13 +27,13 @@ second. The states are those of the schematic runs listed in the README.
      - high
      - 20-code offset, N_reset at most 64 at slow_cold, first-stage gain at least 4 (7.4 as built)
      - code prints n_reset and left for both rows
-     - met at every corner (slow_cold 80 mV row: flip at reset code 41.2, 40 codes left)
+     - met at every corner (slow_cold 80 mV row: flip at reset code 41.4, 40 codes left)
    * - R3
      - comp_cs swings kick the shared bias, so the ramp loses about 0.06 LSB per flipped column
      - high
      - ramp path on its own filtered bias leg, cascoded comp_cs load, vbp and vbpc decoupled with 100 pF each, an aggregate of 255 columns in the code bench
      - code and code_fs1 with the aggregate column; code prints the ramp's kick at the aggregate flip
-     - met at every corner (kick at most 0.053 LSB, code errors at most 0.56 LSB)
+     - met at every corner (kick at most 0.049 LSB, code errors at most 0.67 LSB)
    * - R4
      - a saturated or sun-lit pixel reads 1024 - N_reset instead of white
      - medium
@@ -81,7 +81,7 @@ second. The states are those of the schematic runs listed in the README.
      - medium
      - the aggregate stays dark in the signal ramp of the 80 mV row and of code_fs1, so it disturbs only the reset count
      - code (80 mV row) and code_fs1
-     - met at every corner (80 mV row error at most 0.35 LSB, code_fs1 0.03 LSB at tt)
+     - met at every corner (80 mV row error at most 0.67 LSB, code_fs1 0.62 LSB at tt)
 
 One claim of the first plan was wrong but harmless. The tail of comp_pre keeps its headroom at the end of a
 dark ramp, because the pair's common source follows the lower gate (INN).

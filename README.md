@@ -29,33 +29,33 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), the rev
 ## Results
 
 All figures below come from the schematic (no block is drawn yet) and were made by the run of
-`signoff run signoff/hosramp.toml` inside `.ci/run` on commit 3ceddd3, whose circuits, benches and logic are
+`signoff run signoff/hosramp.toml` inside `.ci/run` on commit a4c46d6, whose circuits, benches and logic are
 those of this tree. The whole-circuit rows run every analog block as transistors with the logic in d_cosim.
 The comparator noise is an estimate from `.noise` at the decision point, because ngspice has no periodic noise
 analysis.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| code_error_40mV (LSB) | -2 to 2 | -0.13 | -0.56 | -0.05 | schematic |
-| code_error_80mV (LSB) | -2 to 2 | -0.21 | -0.35 | 0.01 | schematic |
-| reset_crossing_inside (codes) | at least 1 | 42.2 | 41.2 | 43.4 | schematic |
-| code_error_full_range, 1.0 V range, 120 mV (LSB) | -2 to 2 | -0.03 | | | schematic |
-| column_fpn, 30 seeds (LSB rms) | at most 0.5 | | 0.238 | 0.245 | schematic, the row asks for extracted |
-| column_fpn_half_range, stretch (LSB rms) | at most 0.5 | | 0.249 | 0.240 | schematic |
+| code_error_40mV (LSB) | -2 to 2 | -0.31 | 0.24 | -0.21 | schematic |
+| code_error_80mV (LSB) | -2 to 2 | 0.42 | 0.25 | 0.67 | schematic |
+| reset_crossing_inside (codes) | at least 1 | 42.4 | 41.4 | 43.6 | schematic |
+| code_error_full_range, 1.0 V range, 120 mV (LSB) | -2 to 2 | 0.62 | | | schematic |
+| column_fpn, 30 seeds (LSB rms) | at most 0.5 | | 0.236 | 0.237 | schematic, the row asks for extracted |
+| column_fpn_half_range, stretch (LSB rms) | at most 0.5 | | 0.247 | 0.243 | schematic |
 | ramp_inl (mV) | at most 1 | 0.028 | 0.006 | 0.075 | schematic |
-| range_ratio, 30 seeds, least to greatest | 1.98 to 2.02 | 1.9954 to 2.0027 | 1.9949 to 2.0033 | 1.9959 to 2.0023 | schematic |
+| range_ratio, 30 seeds, least to greatest | 1.98 to 2.02 | 1.9945 to 2.0018 | 1.9940 to 2.0024 | 1.9950 to 2.0013 | schematic |
 | comparator_noise, 27 C and 105 C (mV rms) | at most 0.5 | 0.170, 0.200 | | | schematic, the row asks for extracted |
 | column_power (uW) | at most 100 | 20.4 | | | schematic, the row asks for extracted |
 | autozero_loop_stability (deg) | at least 60 | 95.5 | 95.5 | 95.4 | schematic |
-| comparator_hysteresis, own row (mV) | -0.25 to 0.25 | 0.017 | 0.033 | 0.027 | schematic |
+| comparator_hysteresis, own row (mV) | -0.25 to 0.25 | 0.015 | 0.035 | 0.025 | schematic |
 | dark_pixel_early_crossing, own row (LSB) | -0.5 to 0.5 | 0 | | | RTL in Icarus |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | | |
 
 The code bench also prints the reset flip of each row, the codes left in the signal window and the ramp's
-kick at the aggregate column's flip. In the same run the 80 mV row flipped at reset code 42.2 (tt), 41.2
-(slow_cold) and 43.4 (fast_hot) and left 53, 40 and 68 codes of the 256-code window, and the kick was at
-most 0.053 LSB. The first row of a run reads N_reset 10 to 20 codes higher than the second (52.8 at tt,
-64.2 at fast_hot), because it starts from the operating point.
+kick at the aggregate column's flip. In the same run the 80 mV row flipped at reset code 42.4 (tt), 41.4
+(slow_cold) and 43.6 (fast_hot) and left 53, 40 and 68 codes of the 256-code window, and the kick was at
+most 0.049 LSB. The first row of a run reads N_reset 4 to 21 codes higher than the second (53.0 at tt,
+64.4 at fast_hot), because it starts from the operating point.
 
 What is not built yet stands in `signoff/pending`: the column model and its agreement row, the logic bench
 and reset test, the OpenROAD flow, the layout of col_core (so column_fpn, comparator_noise and column_power
@@ -95,7 +95,7 @@ then `signoff run` on each configuration in `signoff/`.
 ## CPU time
 
 One run at one corner, ngspice on one thread (`set num_threads=1`), timed by re-running the decks of the CI run
-above on this machine. The plan's targets stand beside them.
+on commit 3ceddd3 on this machine. The estimated wire loads added since are a few capacitors a block. The plan's targets stand beside them.
 
 | bench | CPU time | plan's target |
 |---|---|---|
@@ -114,4 +114,4 @@ The whole-circuit benches miss their targets by about a factor of two. Most of t
 the transistor models at about 42 timepoints per clock period, set by the 200 ps clock edges, and XSPICE forces
 trtol to 1 whenever a d_cosim device is present (see doc/design_notes.rst).
 
-The whole of `.ci/run` took 11 minutes on 8 cores, in a fresh clone with an empty HOME.
+The whole of `.ci/run` took 12 minutes on 8 cores, in a fresh clone with an empty HOME.
