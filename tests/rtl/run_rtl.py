@@ -66,40 +66,54 @@ def run_width(width):
     return results, problems
 
 
+def case_error(detail):
+    """Code less expected code from a case's result text; a garbled text is an error."""
+    match = re.search(r"expected=(-?\d+) got=(-?\d+)", detail)
+    if not match:
+        raise ValueError(f"unparsed result {detail!r}")
+    return int(match.group(2)) - int(match.group(1))
+
+
+def worst(errors):
+    return max(errors, key=abs)
+
+
 def figures():
     """The dark early-crossing case as figures: its code less the expected -N_reset, at each width."""
-    worst = None
+    errors = []
     for width in WIDTHS:
         results, problems = run_width(width)
         if problems:
             for problem in problems:
                 print(f"ERROR {problem}", file=sys.stderr)
             return 1
-        detail = results[f"dark_early_w{width}"][1]
-        match = re.search(r"expected=(-?\d+) got=(-?\d+)", detail)
-        if not match:
-            print(f"ERROR w{width}: unparsed dark_early result {detail!r}", file=sys.stderr)
+        try:
+            error = case_error(results[f"dark_early_w{width}"][1])
+        except ValueError as problem:
+            print(f"ERROR w{width}: dark_early {problem}", file=sys.stderr)
             return 1
-        error = int(match.group(2)) - int(match.group(1))
         print(f"dark_early_error_w{width} = {error}")
-        worst = error if worst is None or abs(error) > abs(worst) else worst
-    print(f"dark_early_error = {worst}")
+        errors.append(error)
+    print(f"dark_early_error = {worst(errors)}")
     return 0
 
 
+def missing_tools():
+    return [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+
+
 def main():
+    missing = missing_tools()
     if sys.argv[1:] == ["--figures"]:
-        for tool in ("iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                print(f"{tool} not found", file=sys.stderr)
-                return 1
+        if missing:
+            print(f"{' '.join(missing)} not found", file=sys.stderr)
+            return 1
         BUILD.mkdir(parents=True, exist_ok=True)
         return figures()
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            print(f"{tool} not found")
-            print("0 passed, 1 failed")
-            return 1
+    if missing:
+        print(f"{' '.join(missing)} not found")
+        print("0 passed, 1 failed")
+        return 1
     BUILD.mkdir(parents=True, exist_ok=True)
     misses = known_misses()
 
