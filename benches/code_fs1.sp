@@ -17,10 +17,6 @@ Vfd fd_src 0 PWL(0 {fd_reset} {row1 + 480*cycle} {fd_reset} {row1 + 490*cycle} {
 * aggregate: 2 codes up after release, so it flips first in the reset ramp, dark in the signal ramp
 Vagg agg_src 0 PWL(0 1.5 {row1 + 228*cycle} 1.5 {row1 + 230*cycle} {1.5 + 2*lsb})
 
-* The logic's reset state reaches the bridges only after time zero, so the operating point sees
-* both auto-zero switches open. The held inputs start near their auto-zero level instead of floating.
-.ic v(xcol.inp)=0.8 v(xcol.inn)=0.8 v(xagg.inp)=0.8 v(xagg.inn)=0.8
-
 .control
 save time ramp pix az ramp_en clk cmp valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
 tran 1n 9.6u 0 5n

@@ -50,3 +50,7 @@ Rstart start_src start 1k
 Rrange range_src range_sel 1k
 Xlogic vddl 0 clk rst_n start range_sel cmp az_l azb_l ramp_rst_l ramp_en_l rng_l tx_win
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid hosramp_logic
+
+* The logic's reset state reaches the bridges only after time zero, so the operating point sees
+* both auto-zero switches open. The held inputs start near their auto-zero level instead of floating.
+.ic v(xcol.inp)=0.8 v(xcol.inn)=0.8 v(xagg.inp)=0.8 v(xagg.inn)=0.8

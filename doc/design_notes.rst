@@ -79,7 +79,7 @@ Operating point failed with the logic attached
    The first code run stopped at the operating point with every node at NaN. The digital outputs are
    low at the operating point because the logic's reset reaches the bridges only after time zero, so az
    and azb were both low, both auto-zero switches were open, and the capacitor-only inputs of the column
-   and of the aggregate had no DC path. The whole-circuit decks now start those four inputs at 0.8 V with
+   and of the aggregate had no DC path. The whole-circuit netlist now starts those four inputs at 0.8 V with
    ``.ic``, near their auto-zero level, and the auto-zero phase of the first row settles the rest. The
    operating point still converges only through ngspice's transient fallback after gmin and source
    stepping fail, which signoff notes on the code bench. The first row's park and auto-zero phases settle
