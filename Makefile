@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl bench test test-python test-rtl test-cosim clean
+.PHONY: all rtl bench test test-python test-rtl test-cosim signoff clean
 
 all: rtl bench
 
@@ -35,6 +35,12 @@ test-rtl:
 
 test-cosim: rtl
 	$(PYTHON) tests/spice/check_cosim.py
+
+# every sign-off configuration, as CI runs them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -33,7 +33,7 @@ Rramp ramps ramp 200
 Vwin win 0 pwl(0 0 {tr0} 0 {tr0+1n} 1 {tr0+1.7u} 1 {tr0+1.701u} 0 {tj} 0 {tj+1n} 2 {tj+1.54u} 2 {tj+1.541u} 0)
 Rwin win 0 1meg
 
-Xcore vdd vddl 0 vbp vbpc pix ramp az azb cmp col_core
+Xcore vdd vddl 0 0 vbp vbpc pix ramp az azb cmp col_core
 Ccmp cmp 0 5f
 
 .control

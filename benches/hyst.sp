@@ -34,7 +34,7 @@ Vwin win 0 pwl(0 0 {t1} 0 {t1+1n} 1 {t2} 1 {t2+1n} 2 {t3} 2 {t3+1n} 3 {t4} 3 {t4
 + {t5+1n} 5 {t6} 5 {t6+1n} 6 {t7} 6)
 Rwin win 0 1meg
 
-Xcore vdd vddl 0 vbp vbpc pix ramp az azb cmp col_core
+Xcore vdd vddl 0 0 vbp vbpc pix ramp az azb cmp col_core
 Ccmp cmp 0 5f
 
 .control

@@ -30,7 +30,7 @@ XCline pix 0 cap_cmim w=36.5u l=36.5u mm_ok=0
 Vramp ramps 0 {vpark}
 Rramp ramps ramp 200 noisy=0
 
-Xcore vdd vddl 0 vbp vbpc pix ramp az azb cmp col_core
+Xcore vdd vddl 0 0 vbp vbpc pix ramp az azb cmp col_core
 Ccmp cmp 0 5f
 
 * DC hold of the released inputs at their auto-zero levels, silent and far below any signal band

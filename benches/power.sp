@@ -28,7 +28,7 @@ Vramp ramps 0 pwl(0 {vpark} 2.4u {vpark} 2.42u {v0} {tr0} {v0} {tr0+1.68u} {v0+1
 + {ts0} {v0} {ts0+10.64u} {v0+1064*lsb} {ts0+10.66u} {v0})
 Rramp ramps ramp 200
 
-Xcore vdd vddl 0 vbp vbpc pix ramp az azb cmp col_core
+Xcore vdd vddl 0 0 vbp vbpc pix ramp az azb cmp col_core
 Ccmp cmp 0 5f
 
 .control

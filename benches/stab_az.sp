@@ -27,8 +27,8 @@ XCline pix 0 cap_cmim w=36.5u l=36.5u mm_ok=0
 Vramp ramps 0 1.2586
 Rramp ramps ramp 200
 
-Xa vdd vddl 0 vbp vbpc pix ramp az azb cmpa col_core
-Xb vdd vddl 0 vbp vbpc pix ramp az azb cmpb col_core
+Xa vdd vddl 0 0 vbp vbpc pix ramp az azb cmpa col_core
+Xb vdd vddl 0 0 vbp vbpc pix ramp az azb cmpb col_core
 Ca cmpa 0 5f
 Cb cmpb 0 5f
 

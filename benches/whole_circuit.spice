@@ -28,7 +28,7 @@ Xaz_wire az 0 cparasitic c=1.5p
 Xazb_wire azb 0 cparasitic c=1.5p
 
 * column under test and its pixel
-Xcol vdd vddl 0 vbp vbpc pix ramp az azb cmp col_core
+Xcol vdd vddl 0 0 vbp vbpc pix ramp az azb cmp col_core
 Xpix vdd 0 fd row isink pix bench_pixel
 Vrow row_src 0 {vdd}
 Rrow row_src row 1k
@@ -36,7 +36,7 @@ Isink vdd isink 4u
 Rfd fd_src fd 10k
 
 * the other 255 columns, one flip two codes ahead of the column under test
-Xagg vdd vddl 0 vbp vbpc agg_pix ramp az azb agg_cmp col_core_x255
+Xagg vdd vddl 0 0 vbp vbpc agg_pix ramp az azb agg_cmp col_core_x255
 Ragg agg_src agg_pix 20
 Xagg_line agg_pix 0 cparasitic c=510p
 

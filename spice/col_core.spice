@@ -1,5 +1,5 @@
 * col_core: column comparator core with its input capacitors and auto-zero switches
-.subckt col_core vdd vddl vss vbp vbpc pix ramp az azb cmp
+.subckt col_core vdd vddl vss vss_quiet vbp vbpc pix ramp az azb cmp
 
 * C1, pixel to inp, four 0.5 pF units
 XC1A inp pix cap_cmim w=18.2u l=18.2u
@@ -13,15 +13,15 @@ XC2B inp ramp cap_cmim w=18.2u l=18.2u
 XC2C inp ramp cap_cmim w=18.2u l=18.2u
 XC2D inp ramp cap_cmim w=18.2u l=18.2u
 
-* C3, inn hold, eight units
-XC3A inn vss cap_cmim w=18.2u l=18.2u
-XC3B inn vss cap_cmim w=18.2u l=18.2u
-XC3C inn vss cap_cmim w=18.2u l=18.2u
-XC3D inn vss cap_cmim w=18.2u l=18.2u
-XC3E inn vss cap_cmim w=18.2u l=18.2u
-XC3F inn vss cap_cmim w=18.2u l=18.2u
-XC3G inn vss cap_cmim w=18.2u l=18.2u
-XC3H inn vss cap_cmim w=18.2u l=18.2u
+* C3, inn hold, eight units on their own quiet return
+XC3A inn vss_quiet cap_cmim w=18.2u l=18.2u
+XC3B inn vss_quiet cap_cmim w=18.2u l=18.2u
+XC3C inn vss_quiet cap_cmim w=18.2u l=18.2u
+XC3D inn vss_quiet cap_cmim w=18.2u l=18.2u
+XC3E inn vss_quiet cap_cmim w=18.2u l=18.2u
+XC3F inn vss_quiet cap_cmim w=18.2u l=18.2u
+XC3G inn vss_quiet cap_cmim w=18.2u l=18.2u
+XC3H inn vss_quiet cap_cmim w=18.2u l=18.2u
 
 * auto-zero switches, L for leakage below 20 pA at 105 C
 XSP dp az inp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
