@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Write the code bench's aggregate column: a subcircuit copy, every device 255 times as wide."""
+"""Write the code bench's aggregate column: a subcircuit copy, every device 255 times as wide.
+
+The source is a schematic or the flat extracted netlist of a drawn cell, whose wiring comes as C elements."""
 
 import argparse
 import re
@@ -59,11 +61,20 @@ def scale_value(text, factor):
     return f"{float(match.group(1)) * factor:.6g}{match.group(2)}"
 
 
+def scale_capacitor(fields, line):
+    """An extracted wiring capacitor, C name node node value."""
+    if len(fields) != 4 or any("=" in field for field in fields):
+        raise AggregateError(f"can't read the capacitor {line!r}")
+    return " ".join(fields[:3] + [scale_value(fields[3], SCALE)])
+
+
 def scale_instance(line, own_names):
     """One instance line of the aggregate: kit devices scaled, own cells renamed."""
     fields = line.split()
+    if fields[0].upper().startswith("C"):
+        return scale_capacitor(fields, line)
     if not fields[0].upper().startswith("X"):
-        raise AggregateError(f"only subcircuit instances are expected: {line!r}")
+        raise AggregateError(f"only subcircuit instances and capacitors are expected: {line!r}")
     params = [field for field in fields[1:] if "=" in field]
     nodes_and_model = [field for field in fields[1:] if "=" not in field]
     model = nodes_and_model[-1]

@@ -36,3 +36,17 @@ def test_unknown_device_fails():
 def test_missing_top_fails():
     with pytest.raises(make_aggregate.AggregateError):
         make_aggregate.aggregate([".subckt leaf a\n.ends\n"], "top")
+
+
+def test_extracted_wiring_capacitors_are_widened():
+    text = (ROOT / "tests" / "cases" / "aggregate_extracted.spice").read_text()
+    out = make_aggregate.aggregate([text], "top")
+    assert "Cw0 a b 6.375e-13" in out
+    assert "Cw1 b vss 306f" in out
+    assert "X1 a vss cap_cmim l=18.2u w=4641u mm_ok=0" in out
+    assert "pre_layout=0 m=255 mm_ok=0" in out
+
+
+def test_capacitor_with_parameters_fails():
+    with pytest.raises(make_aggregate.AggregateError, match="can't read the capacitor"):
+        make_aggregate.aggregate([".subckt top a\nC1 a 0 1f ic=0\n.ends\n"], "top")
