@@ -7,6 +7,7 @@ stab_az: auto-zero loop gain of the column core, differential mode
 * is the loop gain. At tt it agrees with an inductor-broken copy of the loop within 3 deg.
 
 .include $ROOT/spice/col_core.spice
+.include $ROOT/spice/bias_gen.spice
 
 * supplies and bias
 Vdd vdd 0 {vdd}

@@ -36,11 +36,4 @@ XPRE vdd vss vbp vbpc inp inn dp dn comp_pre
 XCS vdd vss vbp vbpc dp out comp_cs
 XLS vdd vddl vss out cmp ls_down
 
-* wire loads
-XWINP inp vss cparasitic c=20f
-XWINN inn vss cparasitic c=20f
-XWDP dp vss cparasitic c=10f
-XWDN dn vss cparasitic c=10f
-XWOUT out vss cparasitic c=5f
-
 .ends col_core

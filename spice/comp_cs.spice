@@ -10,7 +10,5 @@ XMP2 out vbpc xl vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 
 * band limit on the first stage output, pole near 1.5 MHz
 XCB in vss cap_cmim w=11.5u l=11.5u
-* wire load
-XWXL xl vss cparasitic c=5f
 
 .ends comp_cs

@@ -7,19 +7,23 @@ XMT2 xt vbp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMC1 cs vbpc xt vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2 cs vbpc xt vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair, weak inversion for gm, own well on cs
-XMI1 dp inp cs cs sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMI2 dn inn cs cs sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* input pair, weak inversion for gm, own well on cs; each side is two 10u halves
+* (20u ng=2 before), so the layout can place them A B B A
+XMI1A dp inp cs cs sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1B dp inp cs cs sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2A dn inn cs cs sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2B dn inn cs cs sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* diode loads, long L for a low gm
-XMD1 dp dp vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD2 dn dn vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* diode loads, long L for a low gm; halves of the 2u devices, for A B B A
+XMD1A dp dp vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD1B dp dp vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2A dn dn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2B dn dn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cross-coupled pair at 0.775 of the diodes, so no hysteresis
-XMX1 dp dn vss vss sg13_hv_nmos w=1.55u l=4u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
-XMX2 dn dp vss vss sg13_hv_nmos w=1.55u l=4u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
-* wire loads
-XWCS cs vss cparasitic c=5f
-XWXT xt vss cparasitic c=5f
+* cross-coupled pair at 0.775 of the diodes, so no hysteresis; halves of the 1.55u devices
+XMX1A dp dn vss vss sg13_hv_nmos w=0.775u l=4u ng=1 as=0.2635p ad=0.2635p ps=2.23u pd=2.23u
+XMX1B dp dn vss vss sg13_hv_nmos w=0.775u l=4u ng=1 as=0.2635p ad=0.2635p ps=2.23u pd=2.23u
+XMX2A dn dp vss vss sg13_hv_nmos w=0.775u l=4u ng=1 as=0.2635p ad=0.2635p ps=2.23u pd=2.23u
+XMX2B dn dp vss vss sg13_hv_nmos w=0.775u l=4u ng=1 as=0.2635p ad=0.2635p ps=2.23u pd=2.23u
 
 .ends comp_pre
