@@ -5,9 +5,9 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl bench test test-python test-rtl test-cosim signoff clean
+.PHONY: all rtl bench layout layout-png test test-python test-rtl test-cosim signoff clean
 
-all: rtl bench
+all: rtl bench layout
 
 test: test-python test-rtl test-cosim
 
@@ -29,6 +29,19 @@ bench: $(BUILD)/bench/col_agg.spice
 $(BUILD)/bench/col_agg.spice: benches/make_aggregate.py $(COLUMN_CELLS)
 	mkdir -p $(@D)
 	$(PYTHON) benches/make_aggregate.py --top col_core --output $@ $(COLUMN_CELLS)
+
+# col_core drawn with the kit's PCells, in the klayout module of PYTHON_EXE
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module))
+LAYOUT_GDS := $(BUILD)/gds/col_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/col_core.py
+	mkdir -p $(@D)
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/col_core.py --output $@
+
+layout-png: $(LAYOUT_GDS) layout/png.py
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/png.py $(LAYOUT_GDS) doc/col_core_layout.png
 
 test-rtl:
 	$(PYTHON) tests/rtl/run_rtl.py

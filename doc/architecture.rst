@@ -37,8 +37,8 @@ comp_cs   vdd vss vbp vbpc in out                 NMOS common source on dp, casc
 ls_down   vdd vddl vss in out                     3.3 V inverter, then an hv inverter on vddl.
 ls_up     vdd vddl vss in out                     cross-coupled shifter to vdd with a tapered output stage
                                                   for a 3 pF line.
-col_core  vdd vddl vss vbp vbpc pix ramp az azb   C1 = C2 = 2.0 pF and C3 = 4.0 pF, all of 0.5 pF units;
-          cmp                                     auto-zero switches (1u/1u) with half-size dummies on
+col_core  vdd vddl vss vss_quiet vbp vbpc pix     C1 = C2 = 2.0 pF and C3 = 4.0 pF, all of 0.5 pF units;
+          ramp az azb cmp                         auto-zero switches (1u/1u) with half-size dummies on
                                                   azb; comp_pre, comp_cs and ls_down.
 ========= ======================================= =========================================================
 
@@ -126,3 +126,74 @@ The predicted code comes from the recorded ramp and pixel line. With C1 = C2 the
 at its auto-zero voltage when ramp plus pixel equals their sum at the end of auto-zero, so the predicted
 count in each window is the time of that crossing after the window's first code, and the predicted code is
 the signal count less the reset count.
+
+Layout
+------
+
+``layout/col_core.py`` draws col_core with the kit's PCells (nmosHV, pmosHV, cmim, ptap1, ntap1) and plain
+wires. ``make layout`` writes ``build/gds/col_core.gds`` and ``make layout-png`` renders
+``doc/col_core_layout.png``, which shows the whole column on the left, then the comparator with its straps
+and the foot of the capacitor array at full scale. The column is 24 um wide and 441.8 um tall, 10,603 um2
+(col_core.area_um2 of ``signoff run signoff/col_core.toml``). 256 columns tile side by side at this pitch
+into a row 6.144 mm long. Every horizontal line of the column spans the whole pitch, so it joins its
+neighbours' by abutment. A row of three columns, checked with the kit's deck outside the configuration,
+is clean.
+
+From the bottom up, the column holds ls_down, the PMOS on vdd, the NMOS, the input pair and then the
+capacitor array. Below the array the supplies are TopMetal2 straps across the pitch, 5 um apart because
+TM2.bR asks for that between lines wider than 5 um that run side by side for more than 50 um.
+
+========= ========= ========== ============ ==============================================
+strap     metal     width (um) y (um)       over
+========= ========= ========== ============ ==============================================
+vddl      TopMetal2 10         1 to 11      ls_down
+vdd       TopMetal2 20         16 to 36     tail, cascodes, comp_cs load, ls_down input PMOS
+vss       TopMetal2 20         41 to 61     NMOS, comp_cs band-limit capacitor
+vss_quiet TopMetal2 10         66 to 76     input pair
+========= ========= ========== ============ ==============================================
+
+The capacitor array is one column of 18 units of 18.2 um at a 20 um pitch. From the bottom, the units are
+D C A B C C B A C C A B C C B A C D, where A is a C1 unit (pix), B a C2 unit (ramp), C a C3 unit
+(vss_quiet) and D a dummy. The sequence reads the same from both ends, so the centroids of C1, C2 and C3
+all fall on the middle of the array, and every A and every B has one C unit and one unit of the other kind
+beside it. A and B units are drawn alike. Their top plates reach the inp bus on the left through one
+TopVia2 each, and the C units' top plates reach the inn bus on the right. The two buses are TopMetal2,
+2 um wide, and lie beside the plates rather than over them. The bottom plates land through Via4 on Metal4
+buses under the array (pix, ramp, vss_quiet and vss, from left to right). The dummies have both plates
+shorted through a TopMetal1 stub onto a Metal5 tab and tied to vss. C3's bottom plates are the only shapes
+on vss_quiet, and only vss taps the substrate.
+
+The comparator is placed about the column's axis (x = 12 um), with the inp side on the left and the inn
+side on the right.
+
+- The input pair is four 10u halves in their own well on cs, A B B A, with the drains and the common
+  source on Metal2 tracks that cross the fingers.
+- The cross-coupled pair and, above it, the diode loads are each four halves, A B B A, with the sources
+  outside and the drains inside, and share their dp and dn tracks. comp_cs's input device lies below them.
+- The auto-zero switches and their half-size dummies are mirrored about the axis (dummy, switch, switch,
+  dummy), so both inputs see the same switch and the same wiring.
+- comp_cs's band-limit capacitor lies over the loads. Its bottom plate goes up to the vss strap, and its
+  top plate leaves over the MIM edge onto the dp drop.
+- ls_down sits at the bottom, with its output PMOS in its own well on vddl. Its sizes are one table in the
+  script, and its slots are drawn for gates up to 1 um long, so a longer first stage changes one line.
+
+Signals cross between the rows on Metal3, and az, azb, vbp and vbpc are Metal2 lines across the pitch.
+
+========== ========== ===================================================
+port       metal      where
+========== ========== ===================================================
+vdd, vss,  TopMetal2  the straps
+vddl,
+vss_quiet
+vbp, vbpc  Metal2     lines across the pitch in the vdd PMOS rows
+az, azb    Metal2     lines across the pitch above the switches
+ramp       Metal3     line across the pitch at the foot of the array
+pix        Metal4     bus under the array, labelled at its top end
+cmp        Metal3     leaves the column at its bottom edge
+========== ========== ===================================================
+
+inp, inn, dp and dn are labelled too, so that a bench can probe them by name even where the layout and
+the schematic differ. In the extracted netlist (pex of the same run) the wiring adds 476 fF in all. inp
+sees 6.29 fF to pix and 6.13 fF to ramp beside C1 and C2, and 20.4 fF to inn, mostly between
+neighbouring top plates. The auto-zero loop's phase margin on the extracted core is 95.2 deg at all three
+corners (stab_az in the same run), against 95.5 deg on the schematic in the CI run on a4c46d6.

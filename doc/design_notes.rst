@@ -107,3 +107,42 @@ Code bench CPU time
    whenever an A device is present, so the usual way of loosening the step control is closed. Writing the
    ramp generator's unit strings as m=4 devices removed 48 transistors but did not shorten the run
    noticeably (631 s before, 644 s after, with the bias change in between). Not fixed in this first cut.
+
+Layout
+------
+
+Figures in this section come from ``signoff run`` and ``signoff extract`` on ``signoff/col_core.toml``, on
+the layout that ``layout/col_core.py`` draws, unless a note says otherwise.
+
+TopMetal1 bus beside the capacitor array
+   A trial drawing of one 18.2 um unit, with a TopMetal1 stub from its top plate into a bus 0.6 um beyond
+   the MIM edge, failed TM1.b in the kit's deck. The plate, the stub and the bus form one shape with a
+   0.88 um notch, where 1.64 um is needed. A TopMetal1 bus on each side of the array would then need a
+   pitch above 24 um, so inp and inn run on TopMetal2 beside the plates and reach each top plate through
+   one TopVia2. The stub across the MIM edge was clean (MIM.e is not raised by it), and the dummies and the
+   band-limit capacitor use such stubs.
+
+First DRC of the core
+   The first complete drawing had 92 violations in five rules. The cascodes' source stubs ran 0.14 um
+   beside the tail devices' drain stubs of the same net, with their Via1s 0.16 um apart (M1.b, V1.b).
+   Each cascode now sits with its source strip right above its source device's drain strip, so the two
+   stubs are one. Each unit's TopMetal2 tab was 1.9 um tall, 50 nm short of the TopVia2's own 2.0 um pad,
+   which left 50 nm steps (TM2.a, TM2.b); the tabs are 2.0 um now. The band-limit capacitor's tab pad stood
+   exactly 1.64 um from its top plate and was flagged (TM1.b); it moved 0.3 um further. The next run
+   found a Metal2 segment of xl only 0.4 um long (0.12 um2 against 0.144, M2.d) and one step at the end of
+   the inn bus. Metal2 segments are now at least 0.5 um long and the buses end flush with the last tab, and
+   the third run was clean.
+
+LVS stops on ls_down's wire load
+   lvs refuses col_core while ``spice/ls_down.spice`` still holds its estimated wire load XWMID, since a
+   cparasitic can't be drawn ("the schematic holds ideal elements": XLS/XWMID). That load goes with the
+   resize of ls_down's first stage, which is a separate change. Until then lvs fails on that line alone,
+   and the planted fault fault_c2_unit_open can't be seen either, because lvs fails without it. With a copy
+   of ls_down.spice without the load in its place, the whole run of the configuration ended in SIGNOFF
+   PASS, both faults caught.
+
+Switch fault gives no loop gain rather than a negative margin
+   With the inp switch wired to dn (fault_az_switch_drain), both inputs sit on dn during auto-zero, so the
+   loop no longer closes from dp. On the extracted fault copy at tt, stab_az's differential loop gain at DC
+   fell to -176 dB, the bench found no unity-gain crossing and the row got no value at any corner, which
+   fails it. The plan expected positive feedback from this fault, which would need both switches crossed.

@@ -214,7 +214,7 @@ def tracks_above(core, names, top):
 
 def draw_level_shifter(core):
     """ls_down at the bottom: its NMOS on a substrate tap, its output PMOS in a vddl well."""
-    kind, w, l = zip(*(LS_DOWN[name] for name in ("MN1", "MN2", "MP2")))
+    _, w, l = zip(*(LS_DOWN[name] for name in ("MN1", "MN2", "MP2")))
     tap_y = 2.0
     core.pcell("ptap1", 1.0, tap_y - 0.25, w="6u", l="0.5u")
     row = tap_y + TAP_GAP
@@ -385,8 +385,8 @@ def draw_pair(core, bottom):
     for k, device in enumerate(pair):
         drain = "right" if k % 2 == 0 else "left"
         source = "left" if drain == "right" else "right"
-        net = "dp" if k in (0, 3) else "dn"
-        for side, name, net in ((drain, "p_" + net, net), (source, "p_cs", "cs")):
+        drain_net = "dp" if k in (0, 3) else "dn"
+        for side, name, net in ((drain, "p_" + drain_net, drain_net), (source, "p_cs", "cs")):
             y = core.tracks[name][0]
             x = device[side]
             core.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
@@ -475,7 +475,7 @@ def draw(core):
     core.drop("cs", AXIS, ["v_d", "p_cs"])
     core.drop("out", 15.9, ["ls_out", "v_c", "v_d", "m_out"])
     core.drop("mid", 20.2, ["ls_mid", "v_a"])
-    core.drop("cmp", 6.6, ["ls_cmp"], reach=[0.0])
+    core.drop("cmp", 6.6, ["ls_cmp"], reach=[0.145])
     core.finish_tracks(full_width=("vbp", "vbpc", "az", "azb"))
 
     # straps and ports

@@ -70,14 +70,16 @@ are judged on the schematic), and the four planted faults. The run ends in SIGNO
 | `benches/` | ngspice testbenches, the bench pixel, the logic interface and the aggregate column's generator |
 | `meas/` | Python measurement code that the benches run as post scripts |
 | `tests/` | Python tests of the measurement code, the Icarus tests of the logic and a cosimulation smoke test |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `layout/` | the script that draws col_core with the kit's PCells, and the one that renders its picture |
+| `signoff/` | the locked limits, the project's configurations and the pending list |
 
 ## Building and testing
 
 The tools are those of the machine: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, Python 3
 with NumPy and pytest, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. `make all` builds the two d_cosim
 images of the logic (`build/rtl/hosramp_w1024.vvp` and `hosramp_w256.vvp`) and the aggregate column of the
-whole-circuit benches. The test command is
+whole-circuit benches, and draws col_core (`build/gds/col_core.gds`) with the kit's PCells in the klayout
+module of `$PYTHON_EXE`. `make layout-png` renders `doc/col_core_layout.png` from it. The test command is
 
     make test
 
