@@ -135,9 +135,10 @@ wires. ``make layout`` writes ``build/gds/col_core.gds`` and ``make layout-png``
 ``doc/col_core_layout.png``, which shows the whole column on the left, then the comparator with its straps
 and the foot of the capacitor array at full scale. The column is 24 um wide and 441.8 um tall, 10,603 um2
 (col_core.area_um2 of ``signoff run signoff/col_core.toml``). 256 columns tile side by side at this pitch
-into a row 6.144 mm long. Every horizontal line of the column spans the whole pitch, so it joins its
-neighbours' by abutment. A row of three columns, checked with the kit's deck outside the configuration,
-is clean.
+into a row 6.144 mm long. The straps and the lines of the shared signals (az, azb, vbp, vbpc and ramp)
+span the whole pitch, so they join their neighbours' by abutment. A row of three columns, checked with the
+kit's deck outside the configuration, is clean. The array sets the pitch: a unit's Metal5 is 19.4 um wide,
+and the inp and inn buses beside it, 2 um wide and 2 um from the next column's, need 23.64 um.
 
 From the bottom up, the column holds ls_down, the PMOS on vdd, the NMOS, the input pair and then the
 capacitor array. Below the array the supplies are TopMetal2 straps across the pitch, 5 um apart because
@@ -194,6 +195,5 @@ cmp        Metal3     leaves the column at its bottom edge
 
 inp, inn, dp and dn are labelled too, so that a bench can probe them by name even where the layout and
 the schematic differ. In the extracted netlist (pex of the same run) the wiring adds 476 fF in all. inp
-sees 6.29 fF to pix and 6.13 fF to ramp beside C1 and C2, and 20.4 fF to inn, mostly between
-neighbouring top plates. The auto-zero loop's phase margin on the extracted core is 95.2 deg at all three
+sees 6.29 fF to pix and 6.13 fF to ramp beside C1 and C2, and 20.4 fF to inn. The auto-zero loop's phase margin on the extracted core is 95.2 deg at all three
 corners (stab_az in the same run), against 95.5 deg on the schematic in the CI run on a4c46d6.

@@ -128,7 +128,8 @@ First DRC of the core
    Each cascode now sits with its source strip right above its source device's drain strip, so the two
    stubs are one. Each unit's TopMetal2 tab was 1.9 um tall, 50 nm short of the TopVia2's own 2.0 um pad,
    which left 50 nm steps (TM2.a, TM2.b); the tabs are 2.0 um now. The band-limit capacitor's tab pad stood
-   exactly 1.64 um from its top plate and was flagged (TM1.b); it moved 0.3 um further. The next run
+   1.44 um from its top plate (TM1.b), because the PCell insets the top plate of an 11.5 um unit by
+   0.08 um rather than the 0.28 um of the 18.2 um unit. The pad now keeps 1.74 um. The next run
    found a Metal2 segment of xl only 0.4 um long (0.12 um2 against 0.144, M2.d) and one step at the end of
    the inn bus. Metal2 segments are now at least 0.5 um long and the buses end flush with the last tab, and
    the third run was clean.
@@ -145,4 +146,6 @@ Switch fault gives no loop gain rather than a negative margin
    With the inp switch wired to dn (fault_az_switch_drain), both inputs sit on dn during auto-zero, so the
    loop no longer closes from dp. On the extracted fault copy at tt, stab_az's differential loop gain at DC
    fell to -176 dB, the bench found no unity-gain crossing and the row got no value at any corner, which
-   fails it. The plan expected positive feedback from this fault, which would need both switches crossed.
+   fails it. The plan expected positive feedback from this fault. That needs both switches crossed
+   (inp to dn and inn to dp), which in a trial on the schematic at tt (``signoff sim ... --schematic``, not
+   a fault entry) read pm_deg = -86.6.

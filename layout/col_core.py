@@ -366,7 +366,8 @@ def draw_nmos(core, bottom):
     core.via("Metal5", island, middle)
     core.via("Metal4", island, middle, 2, 2)
     core.via("Metal3", island, middle, 2, 2)
-    tab = (16.5, y + size - 0.28 + 1.64 + 0.95 + 0.3)
+    # The PCell insets this size's top plate by 0.08 um only; the tab's TopMetal1 pad keeps 1.74 um from it.
+    tab = (16.5, y + size - 0.08 + 1.74 + 0.95)
     core.box("Metal5", tab[0] - 1.0, y + size, tab[0] + 1.0, tab[1] + 0.6)
     core.via("Metal5", *tab)
     core.via("TopMetal1", *tab)
