@@ -21,15 +21,6 @@ $(BUILD)/rtl/hosramp_w%.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s hosramp_cosim -Phosramp_cosim.SIGNAL_CODES=$* -o $@ $(RTL)
 
-# aggregate column of the whole-circuit benches
-COLUMN_CELLS := spice/col_core.spice spice/comp_pre.spice spice/comp_cs.spice spice/ls_down.spice
-
-bench: $(BUILD)/bench/col_agg.spice
-
-$(BUILD)/bench/col_agg.spice: benches/make_aggregate.py $(COLUMN_CELLS)
-	mkdir -p $(@D)
-	$(PYTHON) benches/make_aggregate.py --top col_core --output $@ $(COLUMN_CELLS)
-
 # col_core drawn with the kit's PCells, in the klayout module of PYTHON_EXE
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module))
 LAYOUT_GDS := $(BUILD)/gds/col_core.gds
@@ -42,6 +33,20 @@ $(LAYOUT_GDS): layout/col_core.py
 
 layout-png: $(LAYOUT_GDS) layout/png.py
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/png.py $(LAYOUT_GDS) doc/col_core_layout.png
+
+# aggregate column of the whole-circuit benches, from the extracted core like the column under test
+COLUMN_CELLS := spice/col_core.spice spice/comp_pre.spice spice/comp_cs.spice spice/ls_down.spice
+EXTRACTED := $(BUILD)/extracted/col_core.spice
+
+bench: $(BUILD)/bench/col_agg.spice
+
+$(EXTRACTED): $(LAYOUT_GDS) $(COLUMN_CELLS) signoff/col_core.toml
+	signoff extract signoff/col_core.toml col_core
+	test -s $@
+
+$(BUILD)/bench/col_agg.spice: benches/make_aggregate.py $(EXTRACTED)
+	mkdir -p $(@D)
+	$(PYTHON) benches/make_aggregate.py --top col_core --output $@ $(EXTRACTED)
 
 test-rtl:
 	$(PYTHON) tests/rtl/run_rtl.py
