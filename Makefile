@@ -27,9 +27,11 @@ LAYOUT_GDS := $(BUILD)/gds/col_core.gds
 
 layout: $(LAYOUT_GDS)
 
+# The kit's PCell library writes and deletes its preprocessed modules under TMPDIR, so two builds at
+# once (the faults' copies) race on the same files. Each tree gets a TMPDIR of its own.
 $(LAYOUT_GDS): layout/col_core.py
-	mkdir -p $(@D)
-	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/col_core.py --output $@
+	mkdir -p $(@D) $(BUILD)/tmp
+	TMPDIR=$(abspath $(BUILD))/tmp PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/col_core.py --output $@
 
 layout-png: $(LAYOUT_GDS) layout/png.py
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/png.py $(LAYOUT_GDS) doc/col_core_layout.png

@@ -60,20 +60,26 @@ let mag = db(gain)
 let phase = 180*cph(gain)/pi
 let dc_db = mag[0]
 let dc_phase = phase[0]
+echo "lg_dc_db = $&dc_db"
+
+* A loop without gain never crosses unity, so it has no margin: both measures then fail, keep
+* the value set here, and no pm_deg is printed.
+let ugf_hz = -1
 meas ac ugf_hz when mag=0 fall=1
 meas ac phase_ugf find phase when mag=0 fall=1
 
 * phase margin from the phase at unity gain relative to the phase at DC; a loop whose DC phase
 * is near 180 deg feeds back positively, and its margin comes out negative
-let turn = phase_ugf - dc_phase
-if abs(dc_phase) > 90
-  let pm = turn
-else
-  let pm = 180 + turn
+if ugf_hz > 0
+  let turn = phase_ugf - dc_phase
+  if abs(dc_phase) > 90
+    let pm = turn
+  else
+    let pm = 180 + turn
+  end
+  let ugf_mhz = ugf_hz/1e6
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm"
 end
-let ugf_mhz = ugf_hz/1e6
-echo "lg_dc_db = $&dc_db"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm"
 .endc
 .end
