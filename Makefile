@@ -5,14 +5,18 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl bench test test-python test-rtl test-cosim signoff clean
+.PHONY: all rtl bench test test-python test-rtl test-cosim test-mutants signoff clean
 
 all: rtl bench
 
-test: test-python test-rtl test-cosim
+test: test-python test-mutants test-rtl test-cosim
 
 test-python:
 	$(PYTHON) -m pytest -q tests
+
+# each mutant of the measurement code must fail its named test
+test-mutants:
+	$(PYTHON) tests/mutants/run_mutants.py
 
 # d_cosim images, product and whole-circuit window lengths
 rtl: $(COSIM_IMAGES)

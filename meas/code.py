@@ -1,6 +1,8 @@
 """CDS codes of the whole-circuit bench, and the codes predicted from the recorded ramp and pixel line."""
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -9,6 +11,23 @@ from .wave import MeasurementError, crossings, first_crossing, value_at
 LEAD_CODES = 40
 RESET_CODES = 128
 CODE_BITS = 11
+SYNC_HEADER = Path(__file__).with_name("sync_latency.svh")
+SYNC_LINE = re.compile(r"^\s*localparam\s+int\s+SYNC_LATENCY\s*=\s*(\d+)\s*;\s*(//.*)?$")
+
+
+def sync_latency(path=SYNC_HEADER):
+    """Codes by which the counted windows trail the analog flips, from the header the testbench includes."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    named = [line for line in lines if "SYNC_LATENCY" in line and not line.lstrip().startswith("//")]
+    if len(named) != 1:
+        raise MeasurementError(f"{path}: {len(named)} lines set SYNC_LATENCY, expected one")
+    match = SYNC_LINE.match(named[0])
+    if not match:
+        raise MeasurementError(f"{path}: unparsed line {named[0].strip()!r}")
+    return int(match.group(1))
 
 
 @dataclass
@@ -78,8 +97,24 @@ def ramp_kick(time, ramp, flip, period):
     return float(np.max(np.abs(ramp[look] - (slope * time[look] + offset)))), float(slope)
 
 
-def measure_rows(data, signal_codes):
-    """Every converted row of a whole-circuit run, in order."""
+def ramp_lsb(time, ramp, start, stop, period):
+    """The ramp's rise per code, fitted over a counted window."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 4:
+        raise MeasurementError(f"too few points in the window {start:g} to {stop:g}")
+    slope = np.polyfit(time[inside] - start, ramp[inside], 1)[0]
+    return float(slope * period)
+
+
+def measure_rows(data, signal_codes, latency=None):
+    """Every converted row of a whole-circuit run, in order.
+
+    Flips count in codes from the nominal start of each window. The logic sees a flip latency codes
+    later, so the windows that it counts are those flips from -latency to the window's length less
+    latency, and the margins are taken against them.
+    """
+    if latency is None:
+        latency = sync_latency()
     time = data["time"]
     for name in ("ramp", "pix", "az", "ramp_en", "clk", "cmp", "valid", "agg_cmp"):
         if name not in data:
@@ -123,17 +158,17 @@ def measure_rows(data, signal_codes):
         code = read_code(data, results[0] + period / 2, midpoint(data["valid"]))
 
         kick = 0.0
-        slope = None
         for start, stop in ((later[0], reset_end), (later[1], signal_end)):
             flips = crossings(time, data["agg_cmp"], agg_level, "rise", start + period, stop)
             if len(flips) == 0:
                 raise MeasurementError(f"the aggregate column does not flip between {start:g} and {stop:g}")
-            size, slope = ramp_kick(time, data["ramp"], float(flips[0]), period)
+            size, _ = ramp_kick(time, data["ramp"], float(flips[0]), period)
             kick = max(kick, size)
+        lsb = ramp_lsb(time, data["ramp"], signal_start, signal_end, period)
 
         rows.append(Row(code=code, predicted=predicted, reset_flip=reset_flip, signal_flip=signal_flip,
-                        reset_margin=min(reset_flip, RESET_CODES - reset_flip),
-                        codes_left=signal_codes - signal_flip, lsb_mv=slope * period * 1e3,
+                        reset_margin=min(reset_flip + latency, RESET_CODES - latency - reset_flip),
+                        codes_left=signal_codes - latency - signal_flip, lsb_mv=lsb * 1e3,
                         kick_mv=kick * 1e3))
     if not rows:
         raise MeasurementError("no converted row found")

@@ -1,34 +1,69 @@
-"""Figures of the whole-circuit benches: python3 -m meas.code_post SIGNAL_CODES SWING_MV [SWING_MV ...]."""
+"""Figures of the whole-circuit benches: python3 -m meas.code_post --range FULL_SCALE SIGNAL_CODES SWING_MV ..."""
 
+import argparse
 import os
 import sys
 
 from .code import measure_rows
 from .wave import MeasurementError, read_wrdata, report
 
+CODES = 1024
+RANGES = (0.5, 1.0)
 
-def figures(data, signal_codes, swings):
+# MIM capacitor at bcs and wcs
+CAP_CORNERS = (0.9, 1.1)
+
+# Beyond the cap corner, mismatch of the unit sources and of the bias mirror spreads the slope by
+# about 2% sigma (ramp_ratio over 30 seeds), so we allow 10% more. The other range is still a factor
+# of 2 away.
+SLOPE_TOLERANCE = 0.10
+
+
+def lsb_band(full_scale):
+    """Least and greatest LSB in mV that a run of the given range can show."""
+    nominal = full_scale / CODES * 1e3
+    return (nominal / max(CAP_CORNERS) / (1 + SLOPE_TOLERANCE),
+            nominal / min(CAP_CORNERS) * (1 + SLOPE_TOLERANCE))
+
+
+def check_range(rows, swings, full_scale):
+    low, high = lsb_band(full_scale)
+    for swing, row in zip(swings, rows):
+        if not low <= row.lsb_mv <= high:
+            raise MeasurementError(f"row {swing} mV: LSB {row.lsb_mv:.4f} mV lies outside {low:.4f} to "
+                                   f"{high:.4f} mV, so the bench did not run the {full_scale:g} V range")
+
+
+def figures(data, signal_codes, swings, full_scale):
     rows = measure_rows(data, signal_codes)
     if len(rows) != len(swings):
         raise MeasurementError(f"{len(rows)} rows converted, {len(swings)} swings expected")
+    check_range(rows, swings, full_scale)
     out = []
     for swing, row in zip(swings, rows):
         out += [(f"err{swing}_lsb", row.error), (f"code{swing}", row.code), (f"pred{swing}", row.predicted),
                 (f"n_reset{swing}", row.reset_flip), (f"left{swing}", row.codes_left),
-                (f"kick{swing}_mv", row.kick_mv)]
+                (f"lsb{swing}_mv", row.lsb_mv), (f"kick{swing}_mv", row.kick_mv)]
     out.append(("rst_margin_codes", min(row.reset_margin for row in rows)))
     out.append(("kick_lsb", max(row.kick_mv / row.lsb_mv for row in rows)))
     return out
 
 
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.code_post")
+    parser.add_argument("--range", dest="full_scale", type=float, required=True, choices=RANGES,
+                        help="full scale in V that the bench set")
+    parser.add_argument("signal_codes", type=int)
+    parser.add_argument("swings", type=int, nargs="+", metavar="SWING_MV")
+    return parser.parse_args(argv)
+
+
 def main(argv):
-    if len(argv) < 2:
-        print("usage: python3 -m meas.code_post SIGNAL_CODES SWING_MV [SWING_MV ...]", file=sys.stderr)
-        return 2
+    arguments = parse(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         data = read_wrdata(os.path.join(folder, "code.txt"))
-        for name, value in figures(data, int(argv[0]), [int(swing) for swing in argv[1:]]):
+        for name, value in figures(data, arguments.signal_codes, arguments.swings, arguments.full_scale):
             report(name, value)
     except MeasurementError as error:
         print(f"code_post: {error}", file=sys.stderr)

@@ -27,7 +27,7 @@ def read_wrdata(path, required=()):
     names = lines[0].split()
     if not names or _is_number(names[0]):
         raise MeasurementError(f"{path}: no header line (set wr_vecnames)")
-    if len(set(names)) != len(names):
+    if len({name.lower() for name in names}) != len(names):
         raise MeasurementError(f"{path}: repeated column names {names} (set wr_singlescale)")
 
     rows = []
@@ -99,9 +99,9 @@ def value_at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def report(name, value, stream=sys.stdout):
+def report(name, value, stream=None):
     """Print one figure as signoff reads it; a figure that is not finite is an error."""
     value = float(value)
     if not math.isfinite(value):
         raise MeasurementError(f"figure {name} is not finite")
-    print(f"{name} = {value:.6g}", file=stream)
+    print(f"{name} = {value:.6g}", file=stream or sys.stdout)

@@ -1,22 +1,31 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import code_post
-from meas.code import decode, measure_rows
-from meas.wave import MeasurementError, read_wrdata
+from meas.code import decode, measure_rows, sync_latency
+from meas.wave import MeasurementError
 
+ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 10e-9
 STEP = 0.5e-9
-LSB = 0.5e-3
+LSB = 0.488e-3
 SIGNAL_CODES = 256
+LATENCY = 2
+KICK_TAU = 3.0
 
 
 def square(time, start, stop):
     return ((time >= start) & (time < stop)).astype(float)
 
 
-def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2):
-    """A whole-circuit record with rows of (swing in codes, extra reset offset in codes, code read out)."""
+def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kicks=None):
+    """A whole-circuit record with rows of (swing in codes, extra reset offset in codes, code read out).
+
+    kicks gives each row a pair of ramp kicks in mV, (reset, signal), that start at the aggregate's
+    flips and decay over KICK_TAU codes.
+    """
     row_cycles = 1000
     time = np.arange(0, row_cycles * len(rows) * PERIOD + 50 * PERIOD, STEP)
     cycle = time / PERIOD
@@ -29,6 +38,7 @@ def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2):
     agg = np.zeros_like(time)
     valid = np.zeros_like(time)
     bits = np.zeros((11, len(time)))
+    bumps = np.zeros_like(time)
 
     for index, (swing, offset, readout) in enumerate(rows):
         base = index * row_cycles
@@ -36,15 +46,19 @@ def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2):
         az += 3.3 * square(c, 0, 220)
         park = 60 + offset
         ramp_en += 1.2 * (square(c, 10, 10 + park) + square(c, 250.1, 418) + square(c, 628.1, 628 + 40 + SIGNAL_CODES))
-        ramp = np.where((c >= 10) & (c < 240), 1.0 + LSB * np.clip(c - 10, 0, park), ramp)
-        ramp = np.where((c >= 250.1) & (c < 418), 1.0 + LSB * (c - 250.1), ramp)
-        ramp = np.where((c >= 628.1) & (c < 628 + 40 + SIGNAL_CODES), 1.0 + LSB * (c - 628.1), ramp)
-        pix = np.where((c >= 500) & (c < row_cycles), 1.4 - swing * LSB, pix)
+        ramp = np.where((c >= 10) & (c < 240), 1.0 + lsb * np.clip(c - 10, 0, park), ramp)
+        ramp = np.where((c >= 250.1) & (c < 418), 1.0 + lsb * (c - 250.1), ramp)
+        ramp = np.where((c >= 628.1) & (c < 628 + 40 + SIGNAL_CODES), 1.0 + lsb * (c - 628.1), ramp)
+        pix = np.where((c >= 500) & (c < row_cycles), 1.4 - swing * lsb, pix)
         reset_cross = 250.1 + park
         signal_cross = 628.1 + park + swing
         cmp += 1.2 * (square(c, reset_cross + delay_codes, 418) + square(c, signal_cross + delay_codes, 940))
-        agg += 1.2 * (square(c, reset_cross + delay_codes - agg_lead, 418)
-                      + square(c, signal_cross + delay_codes - agg_lead, 940))
+        agg_flips = (reset_cross + delay_codes - agg_lead, signal_cross + delay_codes - agg_lead)
+        agg += 1.2 * (square(c, agg_flips[0], 418) + square(c, agg_flips[1], 940))
+        if kicks is not None:
+            for flip, size_mv in zip(agg_flips, kicks[index]):
+                since = np.clip(c - flip, 0, None)
+                bumps += np.where(c >= flip, size_mv * 1e-3 * np.exp(-since / KICK_TAU), 0.0) * (c < flip + 60)
         valid += 1.2 * square(c, 930, 960)
         value = readout & 0x7FF
         for bit in range(11):
@@ -53,19 +67,28 @@ def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2):
 
     if invert_cmp:
         cmp = 1.2 - cmp
-    data.update(ramp=ramp, pix=pix, az=az, ramp_en=ramp_en, cmp=cmp, agg_cmp=agg, valid=valid)
+    data.update(ramp=ramp + bumps, pix=pix, az=az, ramp_en=ramp_en, cmp=cmp, agg_cmp=agg, valid=valid)
     for bit in range(11):
         data[f"code{bit}"] = bits[bit]
     return data
 
 
+def write(path, data):
+    names = list(data)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*data.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# known answers
 def test_known_row():
     row, = measure_rows(synthetic([(40, 0, 40)]), SIGNAL_CODES)
     assert row.predicted == pytest.approx(40, abs=0.05)
     assert row.error == pytest.approx(0, abs=0.05)
     assert row.reset_flip == pytest.approx(20.1 + 3.3, abs=0.1)
-    assert row.codes_left == pytest.approx(SIGNAL_CODES - 63.4, abs=0.1)
-    assert row.lsb_mv == pytest.approx(0.5, rel=0.01)
+    assert row.codes_left == pytest.approx(SIGNAL_CODES - LATENCY - 63.4, abs=0.1)
+    assert row.lsb_mv == pytest.approx(0.488, rel=1e-3)
 
 
 def test_code_twice_too_large_is_an_error_of_the_swing():
@@ -81,45 +104,172 @@ def test_negative_code_reads_negative():
 
 
 def test_inverted_comparator_is_not_read_as_a_flip():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match=r"cmp \(reset\) does not rise"):
         measure_rows(synthetic([(40, 0, 40)], invert_cmp=True), SIGNAL_CODES)
 
 
+# LSB held to the range that the bench set
+def test_lsb_is_printed_for_each_row():
+    figures = dict(code_post.figures(synthetic([(40, 0, 40), (80, 0, 80)]), SIGNAL_CODES, [40, 80], 0.5))
+    assert figures["lsb40_mv"] == pytest.approx(0.488, rel=1e-3)
+    assert figures["lsb80_mv"] == pytest.approx(0.488, rel=1e-3)
+
+
+def test_full_range_record_fails_as_the_half_range():
+    data = synthetic([(40, 0, 40), (80, 0, 80)], lsb=0.977e-3)
+    assert dict(code_post.figures(data, SIGNAL_CODES, [40, 80], 1.0))["err80_lsb"] == pytest.approx(0, abs=0.05)
+    with pytest.raises(MeasurementError, match=r"row 40 mV: LSB 0\.977\d* mV lies outside .* the 0\.5 V range"):
+        code_post.figures(data, SIGNAL_CODES, [40, 80], 0.5)
+
+
+def test_half_range_record_fails_as_the_full_range():
+    with pytest.raises(MeasurementError, match=r"row 120 mV: LSB 0\.488\d* mV .* the 1 V range"):
+        code_post.figures(synthetic([(120, 0, 120)]), SIGNAL_CODES, [120], 1.0)
+
+
+@pytest.mark.parametrize("lsb, inside", [(0.4060e-3, True), (0.4010e-3, False), (0.5940e-3, True),
+                                         (0.5990e-3, False)])
+def test_lsb_band_ends(lsb, inside):
+    low, high = code_post.lsb_band(0.5)
+    assert low == pytest.approx(0.4035, abs=1e-4)
+    assert high == pytest.approx(0.5968, abs=1e-4)
+    assert code_post.lsb_band(1.0) == pytest.approx((0.8071, 1.1936), abs=1e-4)
+    data = synthetic([(40, 0, 40)], lsb=lsb)
+    if inside:
+        code_post.figures(data, SIGNAL_CODES, [40], 0.5)
+    else:
+        with pytest.raises(MeasurementError, match="lies outside"):
+            code_post.figures(data, SIGNAL_CODES, [40], 0.5)
+
+
+def test_only_the_row_off_its_range_is_named():
+    data = synthetic([(40, 0, 40)], lsb=0.3e-3)
+    with pytest.raises(MeasurementError, match="row 40 mV"):
+        code_post.figures(data, SIGNAL_CODES, [40], 0.5)
+
+
+# reset window as the logic counts it
+def test_latency_comes_from_the_testbench_header():
+    assert sync_latency() == LATENCY
+    bench = (ROOT / "tests" / "rtl" / "tb_hosramp.sv").read_text()
+    assert '`include "sync_latency.svh"' in bench
+    assert "localparam int SYNC_LATENCY" not in bench
+
+
+@pytest.mark.parametrize("offset, margin", [
+    (103.0, -0.4),   # flip at code 126.4: Icarus reads 1023, 1.6 codes short of the nominal end
+    (101.1, 1.5),    # flip at 124.5
+    (-24.9, 0.5),    # flip at -1.5, before the nominal start, counted from the window's first code
+    (-22.4, 3.0),    # flip at 1.0
+])
+def test_reset_margin_against_the_counted_window(offset, margin):
+    row, = measure_rows(synthetic([(40, offset, 40)]), SIGNAL_CODES)
+    assert row.reset_flip == pytest.approx(20.1 + offset + 3.3, abs=0.01)
+    assert row.reset_margin == pytest.approx(margin, abs=0.05)
+
+
 def test_reset_margin_takes_the_worse_row_in_either_order():
-    late = (40, 88, 40)  # reset flip near code 111, 17 codes from the end
-    early = (40, 0, 40)  # reset flip near code 23
+    late = (40, 88, 40)  # reset flip near code 111.4, 14.6 codes from the counted end
+    early = (40, 0, 40)  # reset flip near code 23.4
     for order in ([late, early], [early, late]):
-        figures = dict(code_post.figures(synthetic(order), SIGNAL_CODES, [40, 41]))
-        assert figures["rst_margin_codes"] == pytest.approx(128 - 20.1 - 88 - 3.3, abs=0.1)
+        figures = dict(code_post.figures(synthetic(order), SIGNAL_CODES, [40, 41], 0.5))
+        assert figures["rst_margin_codes"] == pytest.approx(128 - LATENCY - 20.1 - 88 - 3.3, abs=0.1)
 
 
+def test_codes_left_ends_with_the_counted_window():
+    row, = measure_rows(synthetic([(40, 0, 40)]), SIGNAL_CODES, latency=5)
+    assert row.codes_left == pytest.approx(SIGNAL_CODES - 5 - 63.4, abs=0.1)
+
+
+def test_garbled_latency_header_fails(tmp_path):
+    header = tmp_path / "sync_latency.svh"
+    good = (ROOT / "meas" / "sync_latency.svh").read_text()
+    header.write_text(good)
+    assert sync_latency(header) == LATENCY
+    header.write_text(good.replace("SYNC_LATENCY = 2;", "SYNC_LATENCY = 2"))
+    with pytest.raises(MeasurementError, match="unparsed line"):
+        sync_latency(header)
+    header.write_text(good.replace("SYNC_LATENCY = 2;", "SYNC_LATENCY = two;"))
+    with pytest.raises(MeasurementError, match="unparsed line"):
+        sync_latency(header)
+    header.write_text(good + "localparam int SYNC_LATENCY = 3;\n")
+    with pytest.raises(MeasurementError, match="2 lines set SYNC_LATENCY"):
+        sync_latency(header)
+    header.write_text(good.replace("SYNC_LATENCY", "SYNC_DELAY"))
+    with pytest.raises(MeasurementError, match="0 lines set SYNC_LATENCY"):
+        sync_latency(header)
+    with pytest.raises(MeasurementError, match="No such file"):
+        sync_latency(tmp_path / "missing.svh")
+
+
+# worst-of picks of the kick
 def test_kick_of_a_clean_ramp_is_small():
     row, = measure_rows(synthetic([(40, 0, 40)]), SIGNAL_CODES)
     assert row.kick_mv < 0.01
 
 
+@pytest.mark.parametrize("kicks", [(0.12, 0.03), (0.03, 0.12)])
+def test_row_kick_is_the_larger_of_its_two_flips(kicks):
+    row, = measure_rows(synthetic([(40, 0, 40)], kicks=[kicks]), SIGNAL_CODES)
+    assert row.kick_mv == pytest.approx(0.12, abs=0.005)
+
+
+@pytest.mark.parametrize("kicks", [[(0.1, 0.02), (0.3, 0.02)], [(0.3, 0.02), (0.1, 0.02)]])
+def test_kick_lsb_is_the_worse_row(kicks):
+    figures = dict(code_post.figures(synthetic([(40, 0, 40), (80, 0, 80)], kicks=kicks), SIGNAL_CODES,
+                                     [40, 80], 0.5))
+    assert figures["kick_lsb"] == pytest.approx(0.3 / 0.488, abs=0.015)
+    assert sorted([figures["kick40_mv"], figures["kick80_mv"]]) == pytest.approx([0.1, 0.3], abs=0.005)
+
+
+# missing and garbled input
 def test_missing_vector_fails():
     data = synthetic([(40, 0, 40)])
     del data["agg_cmp"]
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="missing vector agg_cmp"):
+        measure_rows(data, SIGNAL_CODES)
+
+
+def test_missing_code_bit_fails():
+    data = synthetic([(40, 0, 40)])
+    del data["code7"]
+    with pytest.raises(MeasurementError, match="missing vector code7"):
         measure_rows(data, SIGNAL_CODES)
 
 
 def test_row_count_must_match_swings():
-    with pytest.raises(MeasurementError):
-        code_post.figures(synthetic([(40, 0, 40)]), SIGNAL_CODES, [40, 80])
+    with pytest.raises(MeasurementError, match="1 rows converted, 2 swings expected"):
+        code_post.figures(synthetic([(40, 0, 40)]), SIGNAL_CODES, [40, 80], 0.5)
 
 
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "code.txt"
-    path.write_text("time ramp\n0 1.0\n1e-9 zz\n2e-9 1.0\n")
-    with pytest.raises(MeasurementError):
-        read_wrdata(path)
-    path.write_text("")
-    with pytest.raises(MeasurementError):
-        read_wrdata(path)
-
-
-def test_post_fails_without_its_file(tmp_path, monkeypatch):
+def test_post_reads_its_file(tmp_path, monkeypatch, capsys):
+    data = synthetic([(40, 0, 40)])
+    write(tmp_path / "code.txt", data)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert code_post.main(["256", "40"]) == 1
+    assert code_post.main(["--range", "0.5", "256", "40"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["err40_lsb"]) == pytest.approx(0, abs=0.05)
+    assert float(printed["lsb40_mv"]) == pytest.approx(0.488, rel=1e-3)
+
+
+def test_post_fails_without_its_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert code_post.main(["--range", "0.5", "256", "40"]) == 1
+    assert "code.txt: [Errno 2] No such file" in capsys.readouterr().err
+
+
+def test_post_fails_on_a_garbled_line(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "code.txt", synthetic([(40, 0, 40)]))
+    lines = (tmp_path / "code.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "code.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert code_post.main(["--range", "0.5", "256", "40"]) == 1
+    assert "code.txt:501: could not convert string to float" in capsys.readouterr().err
+
+
+def test_post_needs_the_range():
+    with pytest.raises(SystemExit):
+        code_post.main(["256", "40"])
+    with pytest.raises(SystemExit):
+        code_post.main(["--range", "0.7", "256", "40"])

@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import fpn, fpn_post
 from meas.wave import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+NO_INN = ROOT / "tests" / "cases" / "fpn_no_inn"
 
 LSB = 0.977e-3
 STEP = 1e-9
@@ -85,5 +90,24 @@ def test_slope_read_from_the_ramp():
 
 
 def test_post_on_a_record_without_inn_fails():
-    with pytest.raises(MeasurementError):
-        fpn_post.main("tests/cases/fpn_no_inn")
+    with pytest.raises(MeasurementError, match=r"fpn_wave.txt: missing vectors \['v\(xcore.inn\)'\]"):
+        fpn_post.main(str(NO_INN))
+
+
+def test_record_without_inn_is_whole_but_for_that_vector(tmp_path, capsys):
+    lines = (NO_INN / fpn_post.WAVE).read_text().splitlines()
+    assert "v(xcore.inn)" not in lines[0]
+    repaired = [lines[0] + " v(xcore.inn)"] + [line + " 8.0e-01" for line in lines[1:]]
+    (tmp_path / fpn_post.WAVE).write_text("\n".join(repaired) + "\n")
+    fpn_post.main(str(tmp_path))
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["code_lsb"] == pytest.approx(819.0, abs=0.02)
+    # the window mark opens 1 ns, a tenth of a code, after the ramp starts
+    assert printed["nreset_codes"] == pytest.approx(24.9, abs=0.02)
+    assert printed["droop_mv"] == pytest.approx(-0.02, abs=1e-4)
+
+
+def test_post_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="fpn_wave.txt: .*No such file"):
+        fpn_post.main(str(tmp_path))

@@ -64,17 +64,17 @@ def test_fit_keeps_the_sign():
 
 
 def test_slopes_must_differ():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="three distinct slopes"):
         hyst.static_hysteresis([1, 1, 4], [0.1, 0.1, 0.2])
 
 
 def test_missing_sweep_fails():
     t, cmp, ramp, mark = sweeps(0.0)
     mark[mark == 6] = 0
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="window 6 is not marked"):
         hyst.sweep_widths(t, cmp, ramp, mark, 0.6)
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="hyst_wave.txt: .*No such file"):
         hyst.main(str(tmp_path))

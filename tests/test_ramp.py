@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import ramp, ramp_post
 from meas.wave import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+GARBLED = ROOT / "tests" / "cases" / "ramp_garbled" / "ramp_inl.dat"
 
 PERIOD = ramp.CODE_PERIOD
 START = 150e-9
@@ -160,13 +165,30 @@ def test_post_finds_the_inl_file(tmp_path, monkeypatch, capsys):
 
 def test_post_without_a_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match=r"expected one of \['ramp_inl.dat', 'ramp_ratio.dat'\], found \[\]"):
         ramp_post.main(["ramp_post"])
 
 
 def test_post_on_a_garbled_file_fails():
-    with pytest.raises(MeasurementError):
-        ramp_post.measure("tests/cases/ramp_garbled/ramp_inl.dat")
+    with pytest.raises(MeasurementError, match=r"ramp_inl.dat:121: could not convert string to float: '2.2.6'"):
+        ramp_post.measure(str(GARBLED))
+
+
+def test_garbled_case_is_whole_but_for_its_one_line(tmp_path):
+    text = GARBLED.read_text()
+    assert text.count(" 2.2.6 ") == 1
+    repaired = tmp_path / "ramp_inl.dat"
+    repaired.write_text(text.replace(" 2.2.6 ", " 2.26 "))
+    figures = ramp_post.measure(str(repaired))
+    assert figures["inl_mv"] == pytest.approx(0.6, rel=0.02)
+    assert figures["slope_mv_us"] == pytest.approx(100.36, rel=1e-3)
+
+
+def test_post_without_the_bias_vector_fails(tmp_path):
+    t, v, enable = record(linear(1e5), 12e-6)
+    write(tmp_path / "ramp_inl.dat", {"time": t, "v(ramp)": v, "v(en)": enable})
+    with pytest.raises(MeasurementError, match=r"missing vectors \['v\(vbr\)'\]"):
+        ramp_post.measure(str(tmp_path / "ramp_inl.dat"))
 
 
 def test_post_ratio_with_one_ramp_fails(tmp_path):

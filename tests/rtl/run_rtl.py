@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / name for name in
            ("hosramp_seq.sv", "hosramp_counter.sv", "hosramp_ctrl.sv")]
 BENCH = ROOT / "tests" / "rtl" / "tb_hosramp.sv"
+HEADERS = ROOT / "meas"
 MISSES = ROOT / "tests" / "rtl" / "known_misses.txt"
 BUILD = ROOT / "build" / "rtl" / "tests"
 WIDTHS = (1024, 256)
@@ -18,8 +19,8 @@ WIDTHS = (1024, 256)
 # every case the bench must report at each width
 CASES = ("reset_known", "idle_after_reset", "row_timing", "ordinary", "ordinary_slow",
          "dark_negative", "saturated", "sagging_reset", "residual_high", "dark_early",
-         "reset_early", "last_code", "clamp", "range_high", "range_bit", "back_to_back",
-         "no_unknowns")
+         "reset_early", "last_code", "clamp", "reset_before", "reset_first", "reset_last",
+         "reset_past", "range_high", "range_bit", "back_to_back", "no_unknowns")
 
 RESULT = re.compile(r"^RESULT (\S+) (pass|fail)\b(.*)$")
 
@@ -39,7 +40,7 @@ def run_width(width):
     """Return {case: (ok, detail)} and a list of problems for one window length."""
     image = BUILD / f"tb_w{width}.vvp"
     compile_command = ["iverilog", "-g2012", "-Wall", "-s", "tb_hosramp",
-                       f"-Ptb_hosramp.SIGNAL_CODES={width}", "-o", str(image),
+                       f"-Ptb_hosramp.SIGNAL_CODES={width}", f"-I{HEADERS}", "-o", str(image),
                        *map(str, SOURCES), str(BENCH)]
     built = subprocess.run(compile_command, capture_output=True, text=True)
     if built.returncode != 0:

@@ -11,7 +11,7 @@ module tb_hosramp;
   localparam int LEAD = 40;
   localparam int PARK_OFFSET = 20;
   localparam int RESET_CODES = 128;
-  localparam int SYNC_LATENCY = 2;
+  `include "sync_latency.svh"
   localparam int RESULT_CYCLE = 668 + SIGNAL_CODES;
   localparam int ROW_CYCLES = RESULT_CYCLE + 8;
 
@@ -260,6 +260,12 @@ module tb_hosramp;
     check_row("reset_early",     -70,     3,    90,    0,   -1000);
     check_row("last_code",       5,       3,    SIGNAL_CODES - 31, 0, -1000);
     check_row("clamp",           -70,     3,    SIGNAL_CODES + 44, 0, -1000);
+
+    // reset flips at both ends of the counted window, SYNC_LATENCY codes after the nominal one
+    check_row("reset_before",    -26,     3,    50,    0,   -1000);
+    check_row("reset_first",     -25,     3,    50,    0,   -1000);
+    check_row("reset_last",      102,     3,    50,    0,   -1000);
+    check_row("reset_past",      103,     3,    50,    0,   -1000);
 
     // range bit taken at the row start
     range_sel = 1'b1;
