@@ -31,8 +31,11 @@ Ramp slope 6 % high
 
 Planted body-effect fault stopped the bench instead of failing it
    With the buffer's n-well tied to vdd the follower gain falls to about 0.69, so 1300 codes no longer
-   spanned 1.0 V and the measurement raised an error. ramp_inl now runs 1800 codes, and the same fault
-   then reads inl_mv = 4.71 (an ad-hoc tt run, not yet a ``[[fault]]`` entry).
+   spanned 1.0 V and the measurement raised an error. ramp_inl now runs 1800 codes. The fault is the
+   ``[[fault]]`` entry ramp_buf_nwell, and with its patch applied to a copy of the tree,
+   ``signoff sim signoff/hosramp.toml ramp_inl`` read inl_mv = 4.71 at tt, 5.54 at slow_cold and 4.10 at
+   fast_hot on the schematic, against 0.006 to 0.075 without it. The bench ran to its figures at every
+   corner.
 
 Comparator core
 ---------------
