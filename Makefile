@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl bench test test-python test-rtl test-cosim test-mutants signoff clean
+.PHONY: all rtl bench test test-python test-rtl test-cosim test-mutants signoff crossings clean
 
 all: rtl bench
 
@@ -45,6 +45,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# benches at the crossings outside CI, three runs at a time; writes runs/crossings.csv and
+# doc/crossings_results.rst
+crossings: all
+	$(PYTHON) runs/crossings.py --jobs 3
 
 clean:
 	rm -rf $(BUILD)
