@@ -37,6 +37,13 @@ Planted body-effect fault stopped the bench instead of failing it
    fast_hot on the schematic, against 0.006 to 0.075 without it. The bench ran to its figures at every
    corner.
 
+INL figure refused at a crossing
+   At the slow_cold_bcs crossing (ss MOS, bcs passives, -40 C, 3.0 V) ramp_inl printed inl_mv = 0.016,
+   and signoff judged the row "not measured", because a figure 60 times below its limit looks as if it had
+   lost its unit's prefix. The figure is in mV, as the measurement tests show, so the ramp_inl bench lists
+   ``inl_mv`` in ``as_printed``, and the same run is then met (``make crossings``, see the crossings
+   page).
+
 Comparator core
 ---------------
 
