@@ -116,9 +116,11 @@ every run of its list through ``signoff sim``, three at a time and each on one c
 in ``build/crossings/ID.log``. The script writes what signoff printed, figures and row verdicts, to
 ``runs/crossings.csv``, and the tables below are generated from that file into
 ``doc/crossings_results.rst``. ``python3 runs/crossings.py --only 'code.*'`` repeats some of the runs and
-keeps the others' records, and ``--table`` only rewrites the tables. The whole list took about 15 minutes
-on three cores. A corner parameter reaches only decks that read it, so the tt_rails_x4 run is recorded as
-not run while ``benches/whole_circuit.spice`` has no ``rail_scale``.
+keeps the others' records, and ``--table`` only rewrites the tables. The whole list took 9 minutes on
+three cores, 17 minutes of run time in all, of which the two code runs took 5.6 and 8.2.
+
+signoff ignores a corner parameter that a deck does not read (a hyst run at tt_rails_x4 ran as at tt), so the script records the tt_rails_x4 run as not
+run while ``benches/whole_circuit.spice`` has no ``rail_scale``, rather than run it on the plain rails.
 
 Results
 -------
@@ -127,8 +129,7 @@ Every block met its rows at every crossing, and the whole circuit met all three 
 crossings. The tightest figure is the 80 mV row at fast_hot_wcs, with 30.0 codes left in the signal window
 (its reset flip at code 46.7 and an LSB of 0.446 mV). In the CI run on a4c46d6 listed in the README the
 least was 40 codes at slow_cold, which the current measurement, with the two-code latency, would read as
-38.
-The smallest N_reset was 38.0 codes at slow_cold_bcs, 40.0 codes inside the counted reset window. The
+38. The smallest N_reset was 38.0 codes at slow_cold_bcs, 40.0 codes inside the counted reset window. The
 first row of a run reads higher, up to 68.9 codes at fast_hot_wcs, which still leaves 57 codes to the
 window's end.
 
