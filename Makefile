@@ -44,3 +44,9 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Linear input range of both ranges at every corner, outside CI: six whole-circuit runs with the
+# product's 1024-code window (about 20 CPU minutes each, three at a time). Writes runs/linear_range.md.
+.PHONY: linear-range
+linear-range: all
+	$(PYTHON) runs/linear_range.py --jobs 3

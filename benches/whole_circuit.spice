@@ -4,41 +4,61 @@
 .include $ROOT/build/bench/col_agg.spice
 .include $ROOT/benches/pixel.spice
 .include $ROOT/benches/logic_if.spice
+.include $ROOT/benches/rails.spice
 
-* supplies and reference
-Vvdd vdd_src 0 {vdd}
-Rvdd vdd_src vdd 0.5
-Vvddl vddl_src 0 {vddl}
-Rvddl vddl_src vddl 0.5
-Iref vdd iref 2u
+* pads
+Vvdd vdd_pad 0 {vdd}
+Vvddl vddl_pad 0 {vddl}
+Iref vdd_pad iref 2u
+
+* column rails, shared by the column under test and the aggregate
+Rcol_vdd vdd_pad vdd_col {r_col_vdd}
+Rcol_vddl vddl_pad vddl_col {r_col_vddl}
+Rcol_vss 0 vss_col {r_col_vss}
+
+* vss_quiet meets the ramp path's ground beside the integrating capacitor and carries no DC current
+Rcol_quiet vss_ramp vss_quiet {r_col_quiet}
+
+* ramp path rails
+Rramp_vdd vdd_pad vdd_ramp {r_ramp_vdd}
+Rramp_vss 0 vss_ramp {r_ramp_vss}
+
+* logic rails, joined to the others only at the pads
+Rlogic_vddl vddl_pad vddl_logic {r_logic_vddl}
+Rlogic_vss 0 vss_logic {r_logic_vss}
 
 * shared ramp path
-Xbias vdd 0 iref vbr vbrc vbp vbpc bias_gen
-Xramp_gen vdd 0 vbr vbrc rng ramp_en ramp_rst vrc ramp_gen
-Xramp_buf vdd 0 vbr vbrc vrc ramp ramp_buf
-Xramp_wire ramp 0 cparasitic c=14p
+Xbias vdd_ramp vss_ramp iref vbr vbrc vbp vbpc bias_gen
+Xramp_gen vdd_ramp vss_ramp vbr vbrc rng ramp_en ramp_rst vrc ramp_gen
+Xramp_buf vdd_ramp vss_ramp vbr vbrc vrc ramp ramp_buf
+Xramp_wire ramp vss_col cparasitic c=14p
 
-* level shifters to the ramp and the columns
-Xup_rng vdd vddl 0 rng_l rng ls_up
-Xup_en vdd vddl 0 ramp_en_l ramp_en ls_up
-Xup_rst vdd vddl 0 ramp_rst_l ramp_rst ls_up
-Xup_az vdd vddl 0 az_l az ls_up
-Xup_azb vdd vddl 0 azb_l azb ls_up
-Xaz_wire az 0 cparasitic c=1.5p
-Xazb_wire azb 0 cparasitic c=1.5p
+* level shifters beside the ramp path; their inputs come from the logic's vddl
+Xup_rng vdd_ramp vddl_logic vss_ramp rng_l rng ls_up
+Xup_en vdd_ramp vddl_logic vss_ramp ramp_en_l ramp_en ls_up
+Xup_rst vdd_ramp vddl_logic vss_ramp ramp_rst_l ramp_rst ls_up
+Xup_az vdd_ramp vddl_logic vss_ramp az_l az ls_up
+Xup_azb vdd_ramp vddl_logic vss_ramp azb_l azb ls_up
+Xaz_wire az vss_col cparasitic c=1.5p
+Xazb_wire azb vss_col cparasitic c=1.5p
 
-* column under test and its pixel
-Xcol vdd vddl 0 0 vbp vbpc pix ramp az azb cmp col_core
-Xpix vdd 0 fd row isink pix bench_pixel
+* column under test and its pixel, the pixel on its own supply
+Xcol vdd_col vddl_col vss_col vss_quiet vbp vbpc pix ramp az azb cmp col_core
+Xcmp_wire cmp vss_col cparasitic c=5f
+Vpixel vdd_pix 0 {vdd}
+Xpix vdd_pix 0 fd row isink pix bench_pixel
 Vrow row_src 0 {vdd}
 Rrow row_src row 1k
-Isink vdd isink 4u
+Isink vdd_pix isink 4u
 Rfd fd_src fd 10k
 
 * the other 255 columns, one flip two codes ahead of the column under test
-Xagg vdd vddl 0 0 vbp vbpc agg_pix ramp az azb agg_cmp col_core_x255
+* Their cmp lines carry 255 wires to the counters (5 fF each) and 255 counter inputs (2 fF each).
+Xagg vdd_col vddl_col vss_col vss_quiet vbp vbpc agg_pix ramp az azb agg_cmp col_core_x255
 Ragg agg_src agg_pix 20
 Xagg_line agg_pix 0 cparasitic c=510p
+Xagg_cmp_wire agg_cmp vss_col cparasitic c=1.275p
+Xagg_cmp_gates agg_cmp vss_logic cparasitic c=510f
 
 * logic through d_cosim, clock from 50 ohm with 200 ps edges
 Vclk clk_src 0 PULSE(0 {vddl} 5n 200p 200p 4.8n 10n)
@@ -48,7 +68,7 @@ Rrst_n rst_n_src rst_n 1k
 Vstart start_src 0 PWL(0 0 60n 0 60.2n {vddl})
 Rstart start_src start 1k
 Rrange range_src range_sel 1k
-Xlogic vddl 0 clk rst_n start range_sel cmp az_l azb_l ramp_rst_l ramp_en_l rng_l tx_win
+Xlogic vddl_logic vss_logic clk rst_n start range_sel cmp az_l azb_l ramp_rst_l ramp_en_l rng_l tx_win
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid hosramp_logic
 
 * The logic's reset state reaches the bridges only after time zero, so the operating point sees

@@ -22,8 +22,9 @@ block     ports                                   design
 ========= ======================================= =========================================================
 bias_gen  vdd vss iref vbr vbrc vbp vbpc          NMOS diode for the 2 uA reference, two PMOS legs of a
                                                   2 uA unit (w=4u l=4u) with a wide-swing cascode line.
-                                                  The ramp leg is filtered by about 1 Mohm and 3.7 pF, the
-                                                  columns' leg is decoupled with 100 pF to vdd on each line.
+                                                  The ramp leg is filtered by about 0.95 Mohm into 3.7 pF
+                                                  and the buffer's gates (18 us), the columns' leg is
+                                                  decoupled with 100 pF to vdd on each line.
 ramp_gen  vdd vss vbr vbrc rng en rst vrc         two identical 1 uA branches, each four strings of eight
                                                   unit devices (written as m=4) with a cascode, steered
                                                   into a 21.0 pF
@@ -34,12 +35,16 @@ comp_pre  vdd vss vbp vbpc inp inn dp dn          PMOS pair (20u/1u) on a cascod
                                                   loads with a cross-coupled pair at 0.775 of their width.
 comp_cs   vdd vss vbp vbpc in out                 NMOS common source on dp, cascoded 2 uA PMOS load,
                                                   MIM band limit for a pole near 1.5 MHz.
-ls_down   vdd vddl vss in out                     3.3 V inverter, then an hv inverter on vddl.
+ls_down   vdd vddl vss in out                     3.3 V inverter of long, narrow devices (0.6u/3u over
+                                                  0.3u/3u) that holds the through-current of a flip to
+                                                  about 5 uA, then an hv inverter on vddl (3u/0.45u over
+                                                  0.6u/0.45u).
 ls_up     vdd vddl vss in out                     cross-coupled shifter to vdd with a tapered output stage
                                                   for a 3 pF line.
-col_core  vdd vddl vss vbp vbpc pix ramp az azb   C1 = C2 = 2.0 pF and C3 = 4.0 pF, all of 0.5 pF units;
-          cmp                                     auto-zero switches (1u/1u) with half-size dummies on
-                                                  azb; comp_pre, comp_cs and ls_down.
+col_core  vdd vddl vss vss_quiet vbp vbpc pix     C1 = C2 = 2.0 pF and C3 = 4.0 pF, all of 0.5 pF units,
+          ramp az azb cmp                         C3 on vss_quiet; auto-zero switches (1u/1u) with
+                                                  half-size dummies on azb; comp_pre, comp_cs and
+                                                  ls_down.
 ========= ======================================= =========================================================
 
 The logic is SystemVerilog in ``rtl/``. hosramp_seq steps through the row, hosramp_counter is the 11-bit
@@ -84,6 +89,55 @@ the window opened, and the window counts 0. With cmp low there was no crossing, 
 saturated pixel (no signal crossing) and a sun-lit pixel whose reset level fell after auto-zero (no reset
 crossing) therefore read white in every column alike, while a dark pixel whose signal crossing comes a few
 codes before the window opens reads -N_reset (for example -5) instead of turning white.
+
+Rails and grounds
+-----------------
+
+The columns share one vdd, one vddl and one vss, each a strap across the array fed from both ends.
+C3 returns to its own rail, vss_quiet, which carries no DC current and joins the ramp path's ground
+beside ramp_gen's integrating capacitor, so INN moves with the ramp's reference and not with the
+columns' vss. The ramp path (bias_gen, ramp_gen, ramp_buf and the five ls_up drivers beside it) has
+its own supply and ground, and so does the logic. The 256 counters draw about 10 mA at 100 MHz, and
+their ground meets vss only at the pad, so none of that current flows in the columns' rails.
+
+The whole-circuit benches give each of these rails a resistance from the floorplan
+(``benches/rails.spice``). A column strap is 0.011 ohm/sq of TopMetal2 times 256 columns at the 22 um
+pitch over its width, a quarter of that for a strap fed from both ends, and never less than 0.5 ohm.
+The column under test and the aggregate of 255 columns sit behind the same strap resistances, so the
+aggregate's currents bounce the rails that the tested column sits on.
+
+=========================== =============== ============
+rail                        strap           resistance
+=========================== =============== ============
+columns' vdd and vss        20 um           0.77 ohm
+columns' vddl and vss_quiet 10 um           1.55 ohm
+ramp path's vdd and vss     own pads        0.5 ohm
+logic's vddl and vss        own pads        0.5 ohm
+=========================== =============== ============
+
+The ramp path and the logic get the columns' floor of 0.5 ohm. Their pads sit beside them, so a
+short strap is far lower, and during the counted windows the ramp path draws the buffer's steady
+500 uA. The az and azb edges that land on the ramp path's rails come at the release, before both
+crossings of a row, so they shift N_reset and cancel in CDS. ``rail_scale`` multiplies every rail
+resistance (0 gives ideal rails).
+
+When a row flips, 255 columns switch within a few nanoseconds. The first stage of ls_down then
+conducts through while comp_cs's output crosses its threshold, and it is sized long and narrow so
+that the bounce stays at 2.35 mV (tt), 1.34 mV (slow_cold) and 3.31 mV (fast_hot) against a budget of
+8 mV, measured by the code bench as the largest peak-to-peak of the three column rails inside the
+counted windows (``signoff sim signoff/hosramp.toml code -j 3``, schematic).
+
+Start-up
+--------
+
+After power-up the bias must settle before a row is valid. The ramp leg's filter (about 0.95 Mohm
+into 3.7 pF of MIM and about 15 pF of ramp_buf's gates) has a time constant near 18 us, and from a
+1 us supply ramp the ramp current comes within 1e-4 of its final value, 0.1 LSB at the end of a
+1024-code ramp, only after 244 us at tt, 348 us at slow_cold and 161 us at fast_hot. vbp and vbpc are
+within 1 mV after 184, 192 and 177 us (``signoff sim runs/long.toml bias_settle``, schematic). The
+rows converted in the first 0.35 ms after power-up, about 21 rows, are therefore not valid and must
+be discarded. The whole-circuit benches start from an operating point instead of a supply ramp, so
+they do not show this settling.
 
 Departures from the plan
 ------------------------

@@ -56,6 +56,62 @@ Loop gain with one side broken
    loop swamps the cross-coupled load. stab_az breaks the loop in differential mode, with two copies of
    col_core sharing one operating point, so col_core itself is not edited for the measurement.
 
+Rails, level shifter and bias
+-----------------------------
+
+ls_down drew a crowbar pulse at every flip
+   comp_cs's output crosses ls_down's threshold slowly, so the first-cut 3.3 V stage (1.2u/0.45u over
+   0.6u/0.45u) conducted through at each flip. Driven by comp_cs in a column, it peaked at 64 uA (tt),
+   82 uA (fast_hot) and 111 uA (ff, 3.6 V, -40 C) a column. On the floorplan's rails the aggregate's flip
+   bounced the column rails by 16.4 mV at fast_hot (``signoff sim ... code --corner fast_hot`` with the
+   first-cut ls_down), twice the 8 mV budget, and moved the 80 mV row's crossing difference by -0.78
+   codes against the same circuit on ideal rails. The stage is now 0.6u/3u over 0.3u/3u. It peaks at
+   4.0 uA (tt), 4.9 uA (fast_hot) and 7.6 uA (ff, 3.6 V, -40 C), and the bounce is 2.35, 1.34 and 3.31 mV
+   at tt, slow_cold and fast_hot. The longer gates load comp_cs's output a little more and add about
+   4 codes of delay, which cancels in CDS.
+
+Bias of the columns decoupled to the ramp path's vdd
+   bias_gen sits with the ramp path on that path's own rails, so vbp and vbpc are decoupled to the ramp
+   path's vdd, while the tails and comp_cs loads that they bias sit on the columns' vdd. A bounce of the
+   columns' vdd then steps the tail and load currents. A copy of bias_gen with a separate supply pin for
+   the columns' leg, decoupled to the columns' vdd, was run against the present one at tt. With the
+   floorplan's rails the 80 mV row's crossing difference moved by -0.05 codes against ideal rails (0.00
+   with the separate pin). With four times the rails it moved by -0.18 codes (+0.03). The effect is a
+   tenth of the code error budget, so bias_gen keeps its ports. The separate pin is the fix if the rails
+   of the layout come out worse.
+
+Noise estimate off the decision point
+   Held through 1e10 ohm, inp was left about 1 mV uncertain by the solver (reltol of the volts on a node
+   that carries almost no current), which at 1700 V/V from the pixel to comp_cs's output put the output
+   0.8 V off the threshold at 105 C. The holds are now inductors, exact at DC and open above a few Hz.
+   The previous noise deck also released the dummies with ``alter vazb dc = $&vdd``, but vdd is a
+   .param and no vector, so azb stayed at 0 V. The deck now reads the supply from the operating point.
+
+Noise referred through the DC gain reads low
+   comp_cs's output is a near-integrator whose small-signal pole sits near 0.1 MHz, while in a decision
+   it crosses the threshold within about 150 ns. Dividing its noise by the DC gain therefore keeps only
+   0.1 MHz of the band and gave 0.050 mV over both decisions at tt, against 0.164 mV for comp_pre's noise
+   at dp alone. The noise bench refers the output noise to the pixel through the gain at each frequency
+   and takes comp_cs's own share over the band of dp. comp_cs adds 0.018 mV in quadrature, and the figure
+   is 0.165 mV at 27 C and 0.194 mV at 105 C (0.118 and 0.138 mV per decision), an estimate from .noise
+   on the schematic (``signoff sim signoff/hosramp.toml noise --corner tt``).
+
+   By hand at tt, 27 C, with the operating point's gm (input pair 32.9 uS, diode 8.6 uS and cross-coupled
+   7.4 uS loads, comp_cs 16.6 uS with a 10.3 uS load) and a thermal factor of 0.7: comp_pre gives
+   32 nV/rtHz at inp, 66 nV/rtHz at the pixel through the 0.49 coupling, and 0.096 mV per decision over the
+   noise band of dp (pi/2 times 1.36 MHz), so 0.136 mV over both decisions without flicker noise, against
+   0.158 mV from .noise once its flicker share is taken out. comp_cs gives 8.7 nV/rtHz at the pixel
+   through the gain of 3.86 to dp, 0.018 mV over both decisions, as .noise does. In a breakdown by device
+   at tt, 27 C, every device's output noise came out finite and positive, the switches and the fully-on
+   dummies included, so the kit gives no negative thermal noise here.
+
+Ramp settles long after power-up
+   The ramp leg's filter (about 0.95 Mohm into 3.7 pF of MIM and about 15 pF of ramp_buf's gates) has a
+   time constant near 18 us, not the 3.5 us that the first comment implied. From a 1 us supply ramp the
+   ramp current comes within 1e-4 of its final value after 244 us (tt), 348 us (slow_cold) and 161 us
+   (fast_hot), and vbp and vbpc within 1 mV after 184, 192 and 177 us (``signoff sim runs/long.toml
+   bias_settle``).
+
 Logic and cosimulation
 ----------------------
 
@@ -99,6 +155,36 @@ First row after start-up
    because its park and pre-ramp start from the operating point while a later row starts from the
    previous row's result phase. The CDS code is not affected (errors of -0.31 and 0.42 LSB at tt in the CI run), because
    both windows of a row see the same ramp.
+
+Code rows with ideal and real rails
+   The same circuit was run with the floorplan's rails (``signoff sim signoff/hosramp.toml code -j 3``
+   and ``code_fs1 --corner tt``), with ideal rails (the same with ``--at rail_scale=0``) and, at tt, with
+   four times the rails (``--at rail_scale=4``). Every figure is from the schematic.
+
+   ======================== ========= ========== ========== ========= ==========
+   figure                   corner    ideal      rails      4x rails  limit
+   ======================== ========= ========== ========== ========= ==========
+   code_error_40mV (LSB)    tt        0.69       -0.31      -0.32     -2 to 2
+   code_error_40mV (LSB)    slow_cold -0.76      -0.76                -2 to 2
+   code_error_40mV (LSB)    fast_hot  -0.21      -0.22                -2 to 2
+   code_error_80mV (LSB)    tt        0.41       0.40       0.36      -2 to 2
+   code_error_80mV (LSB)    slow_cold 0.24       0.24                 -2 to 2
+   code_error_80mV (LSB)    fast_hot  0.67       0.65                 -2 to 2
+   reset_crossing_inside    tt        45.3       45.4       45.8      at least 1
+   reset_crossing_inside    slow_cold 44.0       44.0                 at least 1
+   reset_crossing_inside    fast_hot  46.8       46.9                 at least 1
+   code_error_full_range    tt        0.62       0.62                 -2 to 2
+   rail_bounce (mV)         tt                   2.35       8.82      at most 8
+   rail_bounce (mV)         slow_cold            1.34                 at most 8
+   rail_bounce (mV)         fast_hot             3.31                 at most 8
+   ======================== ========= ========== ========== ========= ==========
+
+   The 40 mV row at tt reads one code apart with and without rails, although its crossing difference
+   is 78.29 codes in both. Its reset flip sits at 56.00 codes, on a code boundary, and the rails move it
+   by 0.08 codes, which steps the reset count. The ramp's kick at the aggregate's flip grows from 0.02 mV
+   to 0.09 mV with the rails (0.33 mV with four times them), because the ramp line's 14 pF of wiring
+   returns to the columns' vss. The 4x row of rail_bounce is outside its row's conditions and shown for
+   scale only.
 
 Code bench CPU time
    A code run takes 644 s of CPU at tt against the plan's 5 min, and code_fs1 328 s against 3 min. About

@@ -14,7 +14,11 @@ XMP1 nrc nrc vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMP2 xr nr vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP3 nr nrc xr vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ramp leg filter, about 1 Mohm and 3.7 pF (45 kHz), so column kicks and reference noise stay off the ramp
+* ramp leg filter, so column kicks and reference noise stay off the ramp
+* About 0.95 Mohm into 3.7 pF of MIM plus about 15 pF of ramp_buf's gates on vbr, a time constant
+* near 18 us. From power-up the ramp current needs 244 us (tt), 348 us (slow_cold) and 161 us
+* (fast_hot) to come within 1e-4 of its final value, 0.1 LSB at the end of a 1024-code ramp, so
+* the rows of the first 0.35 ms are not valid.
 XRR1 nr vbr vss rhigh w=0.5u l=40u b=7
 XRR2 nrc vbrc vss rhigh w=0.5u l=40u b=7
 XCR1 vdd vbr cap_cmim w=50u l=50u
