@@ -1,8 +1,8 @@
 * rails of the whole-circuit benches, from the floorplan
-* Edit pitch and strap widths here when the layout states them.
+* pitch and strap widths as drawn by layout/col_core.py
 .param sheet_ohm = 0.011
 .param columns = 256
-.param pitch = 22u
+.param pitch = 24u
 .param strap_wide = 20u
 .param strap_narrow = 10u
 .param rail_scale = 1

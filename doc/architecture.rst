@@ -230,7 +230,7 @@ side on the right.
 - comp_cs's band-limit capacitor lies over the loads. Its bottom plate goes up to the vss strap, and its
   top plate leaves over the MIM edge onto the dp drop.
 - ls_down sits at the bottom, with its output PMOS in its own well on vddl. Its sizes are one table in the
-  script, and its slots are drawn for gates up to 1 um long, so a longer first stage changes one line.
+  script, and its slots are drawn for gates up to 3 um long (the first stage's length).
 
 Signals cross between the rows on Metal3, and az, azb, vbp and vbpc are Metal2 lines across the pitch.
 

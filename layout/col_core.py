@@ -13,13 +13,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
 # ls_down, as in spice/ls_down.spice: name: (kind, w, l) in um
 LS_DOWN = {
-    "MP1": ("pmos", 1.2, 0.45),
-    "MN1": ("nmos", 0.6, 0.45),
+    "MP1": ("pmos", 0.6, 3.0),
+    "MN1": ("nmos", 0.3, 3.0),
     "MP2": ("pmos", 3.0, 0.45),
     "MN2": ("nmos", 0.6, 0.45),
 }
 # Its slots are drawn for gates up to this long, so a slower first stage fits without moving anything.
-LS_DOWN_MAX_L = 1.0
+LS_DOWN_MAX_L = 3.0
 
 PITCH = 24.0
 AXIS = PITCH / 2
