@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "crossings"
 RECORD = ROOT / "runs" / "crossings.csv"
 TABLE = ROOT / "doc" / "crossings_results.rst"
-WHOLE_CIRCUIT = ROOT / "benches" / "whole_circuit.spice"
+# the whole-circuit netlist and the rails file it includes, where rail_scale is defined
+WHOLE_CIRCUIT = (ROOT / "benches" / "whole_circuit.spice", ROOT / "benches" / "rails.spice")
 
 CROSSINGS = "runs/crossings.toml"
 TRENDS = "runs/trends.toml"
@@ -135,9 +136,9 @@ def execute(run, revision):
               "at": " ".join(f"{name}={value}" for name, value in run.at),
               "command": " ".join(run.command()), "commit": revision, "figures": "", "rows": "", "seconds": ""}
     parameter = run.parameter()
-    if parameter and parameter not in WHOLE_CIRCUIT.read_text():
+    if parameter and not any(parameter in path.read_text() for path in WHOLE_CIRCUIT):
         record["status"] = "not run"
-        record["rows"] = f"{parameter} is not a parameter of benches/whole_circuit.spice in this tree"
+        record["rows"] = f"{parameter} is not a parameter of the whole-circuit netlist in this tree"
         return record
 
     log = OUT / f"{run.id}.log"
