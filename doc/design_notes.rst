@@ -156,6 +156,14 @@ First row after start-up
    previous row's result phase. The CDS code is not affected (errors of -0.31 and 0.42 LSB at tt in the CI run), because
    both windows of a row see the same ramp.
 
+First row of a linear-range run
+   The first two-row linear-range run (0.5 V range, tt) put the beyond row first. It read 1023, but only
+   because a run's first row counts N_reset about 9 codes high (59.0 against 49.6 in the second row),
+   and its swing of 475.3 mV lay 0.1 mV above the top that the second row gave. The run now converts a
+   first row that is not judged, then the beyond and inside rows. The swings are taken between the
+   reset and signal windows, where the ramp pulls the pixel line by the same amount, instead of from
+   the end of auto-zero, which read them 1 to 2 mV off.
+
 Code rows with ideal and real rails
    The same circuit was run with the floorplan's rails (``signoff sim signoff/hosramp.toml code -j 3``
    and ``code_fs1 --corner tt``), with ideal rails (the same with ``--at rail_scale=0``) and, at tt, with

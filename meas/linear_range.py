@@ -112,7 +112,8 @@ def measure_rows(data, signal_codes):
 
         reset_flip = (first_crossing(time, data["cmp"], cmp_level, "rise", later[0] + period, reset_end,
                                      "cmp (reset)") - reset_start) / period
-        swing = value_at(time, data["pix"], az_fall) - value_at(time, data["pix"], signal_start)
+        # both levels taken while a ramp runs, so the ramp's pull on the line through C2 and C1 cancels
+        swing = value_at(time, data["pix"], reset_start) - value_at(time, data["pix"], signal_start)
         rows.append(Row(code=read_code(data, float(results[0]) + period / 2, valid_level), predicted=predicted,
                         reset_flip=reset_flip, lsb_mv=slope * period * 1e3, swing_mv=swing * 1e3))
     if not rows:
@@ -121,14 +122,16 @@ def measure_rows(data, signal_codes):
 
 
 def figures(rows, signal_codes):
-    """The run's two rows: the first just beyond the top of the range, the second just inside it."""
-    if len(rows) != 2:
-        raise MeasurementError(f"{len(rows)} rows converted, 2 expected (beyond, then inside)")
-    beyond, inside = rows
+    """The run's rows after its first: one just beyond the top of the range, then one just inside it.
+    The first row starts from the operating point, so its reset count is not that of a running sensor."""
+    if len(rows) != 3:
+        raise MeasurementError(f"{len(rows)} rows converted, 3 expected (first, beyond, inside)")
+    first, beyond, inside = rows
     top = inside.top_mv(signal_codes)
     bracketed = (inside.swing_mv < top < beyond.swing_mv and abs(inside.code - inside.predicted) <= 2
                  and inside.code < CODE_MAX and beyond.code == CODE_MAX)
-    return [("n_reset", inside.n_reset), ("lsb_mv", inside.lsb_mv), ("top_mv", top),
+    return [("n_reset", inside.n_reset), ("n_reset_beyond", beyond.n_reset), ("n_reset_first", first.n_reset),
+            ("lsb_mv", inside.lsb_mv), ("top_mv", top),
             ("inside_swing_mv", inside.swing_mv), ("inside_code", inside.code),
             ("inside_predicted", inside.predicted), ("inside_error_lsb", inside.code - inside.predicted),
             ("beyond_swing_mv", beyond.swing_mv), ("beyond_code", beyond.code),

@@ -60,7 +60,7 @@ def synthetic(rows, lsb=0.5e-3):
 
 
 def test_known_rows():
-    beyond, inside = measure_rows(synthetic([(50, CODE_MAX), (30, 30)]), SIGNAL_CODES)
+    _, beyond, inside = measure_rows(synthetic([(30, 30), (50, CODE_MAX), (30, 30)]), SIGNAL_CODES)
     assert inside.code == 30
     assert inside.predicted == pytest.approx(30, abs=0.05)
     assert inside.reset_flip == pytest.approx(RESET_FLIP, abs=0.05)
@@ -71,7 +71,7 @@ def test_known_rows():
 
 
 def test_top_of_the_range():
-    values = dict(figures(measure_rows(synthetic([(50, CODE_MAX), (30, 30)]), SIGNAL_CODES), SIGNAL_CODES))
+    values = dict(figures(measure_rows(synthetic([(30, 30), (50, CODE_MAX), (30, 30)]), SIGNAL_CODES), SIGNAL_CODES))
     n_reset = RESET_FLIP + LATENCY_CODES
     assert values["n_reset"] == pytest.approx(n_reset, abs=0.05)
     assert values["top_mv"] == pytest.approx((SIGNAL_CODES - n_reset) * 0.5, abs=0.05)
@@ -79,47 +79,47 @@ def test_top_of_the_range():
 
 
 def test_twice_the_slope_doubles_the_lsb_and_the_top():
-    values = dict(figures(measure_rows(synthetic([(50, CODE_MAX), (30, 30)], lsb=1e-3), SIGNAL_CODES),
+    values = dict(figures(measure_rows(synthetic([(30, 30), (50, CODE_MAX), (30, 30)], lsb=1e-3), SIGNAL_CODES),
                           SIGNAL_CODES))
     assert values["lsb_mv"] == pytest.approx(1.0, rel=0.01)
     assert values["top_mv"] == pytest.approx((SIGNAL_CODES - RESET_FLIP - LATENCY_CODES) * 1.0, abs=0.05)
 
 
 def test_rows_in_the_other_order_are_not_a_bracket():
-    values = dict(figures(measure_rows(synthetic([(30, 30), (50, CODE_MAX)]), SIGNAL_CODES), SIGNAL_CODES))
+    values = dict(figures(measure_rows(synthetic([(30, 30), (30, 30), (50, CODE_MAX)]), SIGNAL_CODES), SIGNAL_CODES))
     assert values["bracketed"] == 0
 
 
 def test_inside_row_read_wrong_is_not_a_bracket():
-    values = dict(figures(measure_rows(synthetic([(50, CODE_MAX), (30, 33)]), SIGNAL_CODES), SIGNAL_CODES))
+    values = dict(figures(measure_rows(synthetic([(30, 30), (50, CODE_MAX), (30, 33)]), SIGNAL_CODES), SIGNAL_CODES))
     assert values["inside_error_lsb"] == pytest.approx(3, abs=0.05)
     assert values["bracketed"] == 0
 
 
 def test_beyond_row_that_converts_is_not_a_bracket():
-    values = dict(figures(measure_rows(synthetic([(50, 50), (30, 30)]), SIGNAL_CODES), SIGNAL_CODES))
+    values = dict(figures(measure_rows(synthetic([(30, 30), (50, 50), (30, 30)]), SIGNAL_CODES), SIGNAL_CODES))
     assert values["bracketed"] == 0
 
 
 def test_negative_code_reads_negative():
-    _, inside = measure_rows(synthetic([(50, CODE_MAX), (30, -5)]), SIGNAL_CODES)
+    *_, inside = measure_rows(synthetic([(30, 30), (50, CODE_MAX), (30, -5)]), SIGNAL_CODES)
     assert inside.code == -5
 
 
-def test_one_row_is_not_enough():
-    with pytest.raises(MeasurementError, match="2 expected"):
-        figures(measure_rows(synthetic([(30, 30)]), SIGNAL_CODES), SIGNAL_CODES)
+def test_two_rows_are_not_enough():
+    with pytest.raises(MeasurementError, match="3 expected"):
+        figures(measure_rows(synthetic([(50, CODE_MAX), (30, 30)]), SIGNAL_CODES), SIGNAL_CODES)
 
 
 def test_missing_vector_fails():
-    data = synthetic([(50, CODE_MAX), (30, 30)])
+    data = synthetic([(30, 30), (50, CODE_MAX), (30, 30)])
     del data["code7"]
     with pytest.raises(MeasurementError, match="code7"):
         measure_rows(data, SIGNAL_CODES)
 
 
 def test_ramp_that_never_starts_fails():
-    data = synthetic([(50, CODE_MAX), (30, 30)])
+    data = synthetic([(30, 30), (50, CODE_MAX), (30, 30)])
     data["ramp_en"] = np.zeros_like(data["time"])
     with pytest.raises(MeasurementError, match="ramp_en"):
         measure_rows(data, SIGNAL_CODES)
