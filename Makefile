@@ -47,6 +47,10 @@ clean:
 
 # Linear input range of both ranges at every corner, outside CI: six whole-circuit runs with the
 # product's 1024-code window (about 20 CPU minutes each, three at a time). Writes runs/linear_range.md.
-.PHONY: linear-range
+.PHONY: linear-range bias-settle
 linear-range: all
 	$(PYTHON) runs/linear_range.py --jobs 3
+
+# Settling of the bias and the ramp current after power-up, at every corner, outside CI.
+bias-settle:
+	signoff sim runs/long.toml bias_settle -j 3
