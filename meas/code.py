@@ -46,16 +46,16 @@ class Row:
         return self.code - self.predicted
 
 
-def midpoint(signal):
+def midpoint(signal, name="logic signal"):
     signal = np.asarray(signal, dtype=float)
     low, high = float(signal.min()), float(signal.max())
     if high - low < 0.1:
-        raise MeasurementError(f"logic signal never switches ({low:.3g} to {high:.3g} V)")
+        raise MeasurementError(f"{name} never switches ({low:.3g} to {high:.3g} V)")
     return 0.5 * (low + high)
 
 
 def clock_edges(time, clk):
-    edges = crossings(time, clk, midpoint(clk), "rise")
+    edges = crossings(time, clk, midpoint(clk, "clk"), "rise")
     if len(edges) < 3:
         raise MeasurementError("fewer than three clock edges")
     return edges, float(np.median(np.diff(edges)))
@@ -106,6 +106,47 @@ def ramp_lsb(time, ramp, start, stop, period):
     return float(slope * period)
 
 
+@dataclass
+class Windows:
+    """One row's timing in a whole-circuit record, in seconds."""
+    az_fall: float
+    reset_ramp: float
+    signal_ramp: float
+    reset_start: float
+    signal_start: float
+    reset_end: float
+    signal_end: float
+    result: float
+
+
+def row_windows(data, signal_codes):
+    """The counted windows of every row, in order, and the clock period."""
+    time = data["time"]
+    edges, period = clock_edges(time, data["clk"])
+    az_falls = crossings(time, data["az"], midpoint(data["az"], "az"), "fall")
+    en_rises = crossings(time, data["ramp_en"], midpoint(data["ramp_en"], "ramp_en"), "rise")
+    valid_rises = crossings(time, data["valid"], midpoint(data["valid"], "valid"), "rise")
+
+    rows = []
+    for az_fall in az_falls:
+        later = en_rises[en_rises > az_fall]
+        if len(later) < 2:
+            break
+        reset_start = launch_edge(edges, later[0]) + LEAD_CODES * period
+        signal_start = launch_edge(edges, later[1]) + LEAD_CODES * period
+        signal_end = signal_start + signal_codes * period
+        results = valid_rises[valid_rises > signal_end]
+        if len(results) == 0 or results[0] > signal_end + 20 * period:
+            raise MeasurementError(f"no valid after the signal window ending at {signal_end:g}")
+        rows.append(Windows(az_fall=float(az_fall), reset_ramp=float(later[0]), signal_ramp=float(later[1]),
+                            reset_start=reset_start, signal_start=signal_start,
+                            reset_end=reset_start + RESET_CODES * period, signal_end=signal_end,
+                            result=float(results[0])))
+    if not rows:
+        raise MeasurementError("no converted row found")
+    return rows, period
+
+
 def measure_rows(data, signal_codes, latency=None):
     """Every converted row of a whole-circuit run, in order.
 
@@ -120,27 +161,17 @@ def measure_rows(data, signal_codes, latency=None):
         if name not in data:
             raise MeasurementError(f"missing vector {name}")
 
-    edges, period = clock_edges(time, data["clk"])
-    az_falls = crossings(time, data["az"], midpoint(data["az"]), "fall")
-    en_rises = crossings(time, data["ramp_en"], midpoint(data["ramp_en"]), "rise")
-    cmp_level = midpoint(data["cmp"])
-    agg_level = midpoint(data["agg_cmp"])
-    valid_level = midpoint(data["valid"])
-    valid_rises = crossings(time, data["valid"], valid_level, "rise")
+    windows, period = row_windows(data, signal_codes)
+    cmp_level = midpoint(data["cmp"], "cmp")
+    agg_level = midpoint(data["agg_cmp"], "agg_cmp")
+    valid_level = midpoint(data["valid"], "valid")
     total = data["ramp"] + data["pix"]
 
     rows = []
-    for az_fall in az_falls:
-        later = en_rises[en_rises > az_fall]
-        if len(later) < 2:
-            break
-        reset_start = launch_edge(edges, later[0]) + LEAD_CODES * period
-        signal_start = launch_edge(edges, later[1]) + LEAD_CODES * period
-        reset_end = reset_start + RESET_CODES * period
-        signal_end = signal_start + signal_codes * period
-        results = valid_rises[valid_rises > signal_end]
-        if len(results) == 0 or results[0] > signal_end + 20 * period:
-            raise MeasurementError(f"no valid after the signal window ending at {signal_end:g}")
+    for row in windows:
+        az_fall, later = row.az_fall, (row.reset_ramp, row.signal_ramp)
+        reset_start, signal_start = row.reset_start, row.signal_start
+        reset_end, signal_end = row.reset_end, row.signal_end
 
         # constant crossing point: ramp plus pixel back at its auto-zero sum
         level = value_at(time, total, az_fall)
@@ -155,7 +186,7 @@ def measure_rows(data, signal_codes, latency=None):
         signal_flip = (first_crossing(time, data["cmp"], cmp_level, "rise", later[1] + period, signal_end,
                                       "cmp (signal)") - signal_start) / period
 
-        code = read_code(data, results[0] + period / 2, midpoint(data["valid"]))
+        code = read_code(data, row.result + period / 2, valid_level)
 
         kick = 0.0
         for start, stop in ((later[0], reset_end), (later[1], signal_end)):
@@ -170,6 +201,4 @@ def measure_rows(data, signal_codes, latency=None):
                         reset_margin=min(reset_flip + latency, RESET_CODES - latency - reset_flip),
                         codes_left=signal_codes - latency - signal_flip, lsb_mv=lsb * 1e3,
                         kick_mv=kick * 1e3))
-    if not rows:
-        raise MeasurementError("no converted row found")
     return rows
