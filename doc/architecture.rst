@@ -95,7 +95,7 @@ Linear input range
 
 A row converts while its signal flip comes inside the 1024-code window, so the largest swing that
 converts is (1024 - N_reset) LSB. N_reset is the 20-code offset plus the comparator's delay, the switch
-pedestal and comp_cs's referred offset, about 49 codes in the 0.5 V range and 45 in the 1.0 V range.
+pedestal and comp_cs's referred offset, about 52 codes in the 0.5 V range and 47 in the 1.0 V range.
 The LSB at the pixel is the ramp slope over one cycle. The ramp current is the external reference, so
 the LSB follows the MIM cap corner, 10 % smaller with wcs capacitors (slow_cold) and 11 % larger with
 bcs (fast_hot). Beyond the top the signal window closes with no edge and cmp low, and the no-edge rule
@@ -103,20 +103,20 @@ reads 1023, so white pixels read alike in every column. The clamp at 1023 itself
 rows, since a code cannot exceed 1024 - N_reset. Codes from about 975 to 1022 therefore do not
 occur.
 
-The runs of ``make linear-range`` (whole circuit on the schematic, the product's 1024-code window,
-floorplan rails, recorded in the linear-range results table in ``runs/``) give the top at each corner.
-In every run the row just inside the top converted within 1.2 LSB of its predicted code and the row
-just beyond it read 1023.
+The runs of ``make linear-range`` on commit 5665a67 (whole circuit with col_core extracted from its
+layout and the other blocks on the schematic, the product's 1024-code window, floorplan rails, recorded
+in ``runs/linear_range.md``) give the top at each corner. In every run the row just inside the top
+converted within 0.9 LSB of its predicted code and the row just beyond it read 1023.
 
 ===== ========= ======= ======== ========
 range corner    N_reset LSB (mV) top (mV)
 ===== ========= ======= ======== ========
-0.5 V tt        49.8    0.488    475
-0.5 V slow_cold 48.9    0.441    430
-0.5 V fast_hot  50.8    0.544    529
-1.0 V tt        45.0    0.975    954
-1.0 V slow_cold 44.4    0.882    864
-1.0 V fast_hot  45.9    1.087    1063
+0.5 V tt        51.7    0.488    474
+0.5 V slow_cold 50.4    0.441    430
+0.5 V fast_hot  52.6    0.544    528
+1.0 V tt        46.8    0.975    952
+1.0 V slow_cold 46.0    0.882    863
+1.0 V fast_hot  47.8    1.087    1061
 ===== ========= ======= ======== ========
 
 A 1.0 V swing therefore reads 1023 at tt and at slow_cold, and the 1.0 V range covers its full scale

@@ -5,7 +5,8 @@ The three corners of the limits file pair slow devices with the cold end and the
 devices with the hot end and the high supplies. The specification's ranges (vdd 3.0 to 3.6 V, vddl 1.08 to
 1.32 V, -40 to 105 C) allow other combinations as well, and the passives' corner is independent of the
 MOS corner. Before the corners count as closed, each block's shortest bench runs once at these crossings,
-outside CI. Every figure on this page comes from the schematic, because no block is drawn yet.
+outside CI. col_core is simulated from its extracted layout, as in CI, and the other blocks from the
+schematic. The whole-circuit runs have the floorplan's rails.
 
 Crossing corners
 ----------------
@@ -83,29 +84,27 @@ times 10 ns, and N_reset is fpn_half's count of the column core on an ideal ramp
      - N_reset (codes)
    * - typical
      - 0.488
-     - 45.6
+     - 50.7
    * - ss, ff MOS
-     - 0.487, 0.489
-     - 45.9, 45.3
+     - 0.486, 0.489
+     - 51.0, 50.4
    * - wcs, bcs passives
      - 0.444, 0.541
-     - 46.3, 44.8
+     - 51.2, 50.1
    * - -40 C, 105 C
      - 0.489, 0.486
-     - 42.5, 49.5
+     - 46.9, 55.3
    * - supplies low, high
      - 0.485, 0.490
-     - 45.1, 46.0
+     - 50.2, 51.1
 
-The LSB follows the MIM corner and moves by less than 0.5% with anything else. N_reset rises by 7 codes
-from -40 C to 105 C and moves by less than one code with the process, the passives or the supplies. The
+The LSB follows the MIM corner and moves by less than 0.5% with anything else. N_reset rises by 8 codes
+from -40 C to 105 C and moves by about one code with the process, the passives or the supplies. The
 80 mV row therefore uses most of its window hot with wcs capacitors, where the LSB is smallest and N_reset
-largest, which is fast_hot_wcs. N_reset sits at 38 to 69 codes in every code run, nearer the window's start
+largest, which is fast_hot_wcs. N_reset sits at 43 to 76 codes in every code run, nearer the window's start
 than its end, so the reset window is hardest where N_reset is smallest, cold with bcs capacitors, which is
-slow_cold_bcs. The code runs lean the same way, and further. With only the passives changed, the 80 mV
-row's N_reset went from 43.6 codes at fast_hot (the CI run on a4c46d6 listed in the README) to 46.7 at
-fast_hot_wcs, and from 41.4 at slow_cold to 38.0 at slow_cold_bcs, about twice what fpn_half shows,
-because in the whole circuit the ramp itself, and so the comparator's overdrive, follows the MIM corner.
+slow_cold_bcs. The code runs lean the same way: the 80 mV row's N_reset is 53.3 codes at fast_hot_wcs and
+43.2 at slow_cold_bcs.
 
 Running
 -------
@@ -117,27 +116,29 @@ in ``build/crossings/ID.log``. The script writes what signoff printed, figures a
 ``runs/crossings.csv``, and the tables below are generated from that file into
 ``doc/crossings_results.rst``. ``python3 runs/crossings.py --only 'code.*'`` repeats some of the runs and
 keeps the others' records, and ``--table`` only rewrites the tables. The whole list took 9 minutes on
-three cores, 17 minutes of run time in all, of which the two code runs took 5.6 and 8.2.
+three cores, 17 minutes of run time in all, and the code run at four times the rails another 5 minutes.
 
-signoff ignores a corner parameter that a deck does not read (a hyst run at tt_rails_x4 ran as at tt), so the script records the tt_rails_x4 run as not
-run while ``benches/whole_circuit.spice`` has no ``rail_scale``, rather than run it on the plain rails.
+signoff ignores a corner parameter that a deck does not read (a hyst run at tt_rails_x4 ran as at tt), so the
+script records the tt_rails_x4 run as not run unless the whole-circuit netlist or its rails file defines
+``rail_scale``, rather than run it on the plain rails.
 
 Results
 -------
 
-Every block met its rows at every crossing, and the whole circuit met all three code rows at both of its
-crossings. The tightest figure is the 80 mV row at fast_hot_wcs, with 30.0 codes left in the signal window
-(its reset flip at code 46.7 and an LSB of 0.446 mV). In the CI run on a4c46d6 listed in the README the
-least was 40 codes at slow_cold, which the current measurement, with the two-code latency, would read as
-38. The smallest N_reset was 38.0 codes at slow_cold_bcs, 40.0 codes inside the counted reset window. The
-first row of a run reads higher, up to 68.9 codes at fast_hot_wcs, which still leaves 57 codes to the
-window's end.
+Every block met its rows at every crossing, and the whole circuit met all three code rows at all three of
+its crossings. The tightest figure is the 80 mV row at fast_hot_wcs, with 23.6 codes left in the signal
+window (its reset flip at code 53.3 and an LSB of 0.446 mV). The smallest N_reset of a counted row was
+43.2 codes at slow_cold_bcs, 45.2 codes inside the counted reset window. The first row of a run reads
+higher, up to 75.6 codes at fast_hot_wcs, which still leaves 50.4 codes to the window's end.
+
+At four times the rails (tt_rails_x4) the code rows hold (0.07 and -0.35 LSB), but the rail bounce reads
+10.2 mV, which misses the 8 mV of the project's row rail_bounce. That row budgets the bounce on the
+floorplan's rails, where it reads 2.7 mV at tt, and the bounce grows in proportion to the rails'
+resistance. The crossing shows that the code rows keep their margin when the rails are four times worse,
+which is what it is for, so the miss is recorded here and not mended.
 
 ramp_inl at slow_cold_bcs first read 0.016 mV, which signoff judged "not measured" because a figure that
 far below its limit looks as if it had lost its unit's prefix. The figure is in mV, so the ramp_inl bench
-now lists ``inl_mv`` in ``as_printed``. The run in the table is the one after that change.
-
-The tt_rails_x4 crossing was not run, because ``rail_scale`` is not yet a parameter of the whole-circuit
-netlist in this tree.
+lists ``inl_mv`` in ``as_printed``.
 
 .. include:: crossings_results.rst
