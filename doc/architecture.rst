@@ -134,7 +134,7 @@ its own supply and ground, and so does the logic. The 256 counters draw about 10
 their ground meets vss only at the pad, so none of that current flows in the columns' rails.
 
 The whole-circuit benches give each of these rails a resistance from the floorplan
-(``benches/rails.spice``). A column strap is 0.011 ohm/sq of TopMetal2 times 256 columns at the 22 um
+(``benches/rails.spice``). A column strap is 0.011 ohm/sq of TopMetal2 times 256 columns at the 24 um
 pitch over its width, a quarter of that for a strap fed from both ends, and never less than 0.5 ohm.
 The column under test and the aggregate of 255 columns sit behind the same strap resistances, so the
 aggregate's currents bounce the rails that the tested column sits on.
@@ -142,8 +142,8 @@ aggregate's currents bounce the rails that the tested column sits on.
 =========================== =============== ============
 rail                        strap           resistance
 =========================== =============== ============
-columns' vdd and vss        20 um           0.77 ohm
-columns' vddl and vss_quiet 10 um           1.55 ohm
+columns' vdd and vss        20 um           0.845 ohm
+columns' vddl and vss_quiet 10 um           1.69 ohm
 ramp path's vdd and vss     own pads        0.5 ohm
 logic's vddl and vss        own pads        0.5 ohm
 =========================== =============== ============

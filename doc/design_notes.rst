@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met while designing the blocks, with its cause and the fix that went in. Figures are from
-``signoff sim`` runs on the schematic unless a note says otherwise.
+``signoff sim`` runs on the schematic unless a note says otherwise. Since col_core is drawn, a run of
+``signoff/hosramp.toml`` simulates it from its extracted layout, and the notes that use such runs say so.
 
 Ramp path
 ---------
@@ -204,13 +205,48 @@ Code rows with ideal and real rails
    returns to the columns' vss. The 4x row of rail_bounce is outside its row's conditions and shown for
    scale only.
 
+Code rows with ideal and real rails on the drawn core
+   The same comparison on the tree that CI ran (commit c009c0d), with col_core extracted from its layout:
+   the rails column is the CI run, the ideal column ``signoff sim signoff/hosramp.toml code -j 3 --at
+   rail_scale=0`` and ``code_fs1 --corner tt --at rail_scale=0`` on the same commit, and the 4x column the
+   crossing tt_rails_x4 of ``make crossings`` (doc/crossings.rst).
+
+   ======================== ========= ========== ========== ========= ==========
+   figure                   corner    ideal      rails      4x rails  limit
+   ======================== ========= ========== ========== ========= ==========
+   code_error_40mV (LSB)    tt        0.08       0.08       0.07      -2 to 2
+   code_error_40mV (LSB)    slow_cold 0.53       0.54                 -2 to 2
+   code_error_40mV (LSB)    fast_hot  -0.66      0.33                 -2 to 2
+   code_error_80mV (LSB)    tt        0.72       0.71       -0.35     -2 to 2
+   code_error_80mV (LSB)    slow_cold 0.50       0.50                 -2 to 2
+   code_error_80mV (LSB)    fast_hot  0.06       0.03                 -2 to 2
+   reset_crossing_inside    tt        50.3       50.5       51.0      at least 1
+   reset_crossing_inside    slow_cold 48.4       48.4                 at least 1
+   reset_crossing_inside    fast_hot  52.2       52.4                 at least 1
+   code_error_full_range    tt        1.00       1.00                 -2 to 2
+   rail_bounce (mV)         tt                   2.68       10.2      at most 8
+   rail_bounce (mV)         slow_cold            1.72                 at most 8
+   rail_bounce (mV)         fast_hot             3.60                 at most 8
+   ======================== ========= ========== ========== ========= ==========
+
+   The 40 mV row at fast_hot reads one code apart (-0.66 ideal, 0.33 with rails), again a reset flip on a
+   code boundary: its predicted code is 68.66 in both runs. With the rails the ramp's kick at the
+   aggregate's flip grows from 0.03 mV to 0.24 mV at fast_hot (0.58 mV at tt with four times the rails),
+   and the 80 mV row, which carries the kick in its reset count alone, moves by less than 0.03 LSB at
+   every corner. code_fs1 reads 1.00 LSB with and without rails, against 0.62 on the schematic. Its code is
+   120 against a predicted 119.0. Both counts of a row are whole codes, so quantization alone can put the
+   code up to one code from the fractional prediction, and this row sits at that edge.
+
 Code bench CPU time
-   A code run takes 644 s of CPU at tt against the plan's 5 min, and code_fs1 328 s against 3 min. About
-   80 % of the time goes into device evaluation, at about 42 timepoints per clock period, which the
-   breakpoints of the 200 ps clock edges set, over about 200 PSP devices. XSPICE forces trtol to 1
-   whenever an A device is present, so the usual way of loosening the step control is closed. Writing the
-   ramp generator's unit strings as m=4 devices removed 48 transistors but did not shorten the run
-   noticeably (631 s before, 644 s after, with the bias change in between). Not fixed in this first cut.
+   A code run took 644 s of CPU at tt in the first cut, against the plan's 5 min, and code_fs1 328 s
+   against 3 min. About 80 % of the time goes into device evaluation, at about 42 timepoints per clock
+   period, which the breakpoints of the 200 ps clock edges set, over about 200 PSP devices. XSPICE forces
+   trtol to 1 whenever an A device is present, so the usual way of loosening the step control is closed.
+   Writing the ramp generator's unit strings as m=4 devices removed 48 transistors but did not shorten the
+   run noticeably (631 s before, 644 s after, with the bias change in between). In the CI run on c009c0d,
+   with the drawn core, the rails and the slower ls_down, code took 330 s at tt, 336 s at fast_hot and
+   501 s at slow_cold, and code_fs1 163 s, each on one thread beside the other runs. code at slow_cold still
+   misses the plan's 5 min. The step control was not changed.
 
 Layout
 ------
@@ -238,13 +274,18 @@ First DRC of the core
    the inn bus. Metal2 segments are now at least 0.5 um long and the buses end flush with the last tab, and
    the third run was clean.
 
-LVS stops on ls_down's wire load
-   lvs refuses col_core while ``spice/ls_down.spice`` still holds its estimated wire load XWMID, since a
-   cparasitic can't be drawn ("the schematic holds ideal elements": XLS/XWMID). That load goes with the
-   resize of ls_down's first stage, which is a separate change. Until then lvs fails on that line alone,
-   and the planted fault fault_c2_unit_open can't be seen either, because lvs fails without it. With a copy
-   of ls_down.spice without the load in its place, the whole run of the configuration ended in SIGNOFF
-   PASS, both faults caught.
+LVS stopped on ls_down's wire load
+   lvs refused col_core while ``spice/ls_down.spice`` still held its estimated wire load XWMID, since a
+   cparasitic can't be drawn ("the schematic holds ideal elements": XLS/XWMID), and the planted fault
+   fault_c2_unit_open could not be seen either, because lvs failed without it. The load went with the
+   resize of ls_down's first stage, and lvs has matched since.
+
+Layout builds of the faults raced on the kit's temporary files
+   The first run of the configuration with its three faults failed fault_c2_unit_open in its build, not in
+   lvs: the kit's PCell library writes its preprocessed modules to the temporary folder and deletes them
+   after import, and two fault copies building at once deleted each other's
+   (``FileNotFoundError: /tmp/via_stack_code_pre.py``). A build that fails is no catch. ``make layout`` now
+   runs the script with a TMPDIR inside the tree's own build folder, and every fault has been caught since.
 
 Switch fault gives no loop gain rather than a negative margin
    With the inp switch wired to dn (fault_az_switch_drain), both inputs sit on dn during auto-zero, so the
@@ -253,3 +294,20 @@ Switch fault gives no loop gain rather than a negative margin
    fails it. The plan expected positive feedback from this fault. That needs both switches crossed
    (inp to dn and inn to dp), which in a trial on the schematic at tt (``signoff sim ... --schematic``, not
    a fault entry) read pm_deg = -86.6.
+
+   A row without a value is a weak way to catch a slip, because the run was voided by a failed measure.
+   stab_az now keeps running when no unity-gain crossing exists (its two measures are listed in
+   ``may_fail``) and prints the DC loop gain in every case, and the project's row first_stage_gain holds
+   that gain to at least 4 (12.04 dB), the first-stage gain that N_reset's budget assumes. The same patch is
+   entered a second time against that row (fault_az_switch_drain_gain) and reads -176.7 dB at slow_cold,
+   while the clean core reads 23.4 to 24.9 dB (CI run on c009c0d).
+
+Column FPN on the extracted core
+   column_fpn read 0.325 LSB at slow_cold on the extracted core (CI run on c009c0d) against 0.227 LSB on
+   the schematic of the same tree (``signoff sim signoff/hosramp.toml fpn --corner slow_cold --schematic``).
+   The capacitor ratio alone gives 0.32 LSB: a unit's sigma is 1 % over the square root of 331 um2, so
+   C1/C2 of four units each has a sigma of 0.039 %, which is 0.32 codes of an 819-code swing. The extracted
+   figure is therefore the expected one, and the schematic's sits about two sigma of a 30-sample estimate
+   below it. The fixed seeds fall on the devices in netlist order, which differs between the two netlists,
+   and we take that as the likely cause without having checked it further. The row keeps its margin
+   (0.5 LSB).

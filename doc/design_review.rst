@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed twice before the first circuits went in, by reading the specification and the plan
-and working concrete cases through them by hand. The table keeps every fault found, the fix that went
-into the design, and the run that shows it. R1 to R9 come from the first review and S1 and S2 from the
-second. The states are those of the schematic runs listed in the README.
+and working concrete cases through them by hand, and the first cut was reviewed once it converted at every
+corner. The table keeps every fault found, the fix that went into the design, and the run that shows it.
+R1 to R9 come from the first review of the plan, S1 and S2 from the second, and R10 to R20 from the review
+of the first cut and of the plan that it revised. The states are those of the CI run on c009c0d listed in
+the README, where col_core is simulated from its extracted layout, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,13 +29,13 @@ second. The states are those of the schematic runs listed in the README.
      - high
      - 20-code offset, N_reset at most 64 at slow_cold, first-stage gain at least 4 (7.4 as built)
      - code prints n_reset and left for both rows
-     - met at every corner (slow_cold 80 mV row: flip at reset code 41.4, 40 codes left)
+     - met at every corner (slow_cold 80 mV row: flip at reset code 46.4, 32.7 codes left; first-stage gain 24.9 dB, row first_stage_gain)
    * - R3
      - comp_cs swings kick the shared bias, so the ramp loses about 0.06 LSB per flipped column
      - high
      - ramp path on its own filtered bias leg, cascoded comp_cs load, vbp and vbpc decoupled with 100 pF each, an aggregate of 255 columns in the code bench
      - code and code_fs1 with the aggregate column; code prints the ramp's kick at the aggregate flip
-     - met at every corner (kick at most 0.049 LSB, code errors at most 0.67 LSB)
+     - met at every corner (kick at most 0.45 LSB, code errors at most 1.00 LSB)
    * - R4
      - a saturated or sun-lit pixel reads 1024 - N_reset instead of white
      - medium
@@ -45,7 +47,7 @@ second. The states are those of the schematic runs listed in the README.
      - medium
      - C1 = C2 = 2.0 pF (1333 um2), C3 = 4.0 pF, bench pixel and loads with mm_ok = 0
      - fpn at slow_cold and fast_hot, 30 seeds
-     - met on the schematic (0.24 LSB), extracted view waits for the layout
+     - met on the extracted core (0.325 LSB at slow_cold, 0.321 at fast_hot)
    * - R6
      - slow_cold: 1024 codes span only 0.91 V, so the 1.0 V INL span is not inside the window
      - medium
@@ -63,13 +65,13 @@ second. The states are those of the schematic runs listed in the README.
      - low
      - at most 20 pA per switch at 105 C with 1 V across (1u/1u switches leak 5.4 pA)
      - fpn prints droop_mv
-     - met (0.014 mV at fast_hot)
+     - met (at most 0.015 mV at fast_hot)
    * - R9
      - the planned comparator fault (cross-coupled pair too wide) leaves stab_az passing
      - medium
      - the fault is an auto-zero switch wired to the other drain, and hysteresis gets its own bench
-     - stab_az, and hyst at every corner (row comparator_hysteresis)
-     - hyst met; the fault entry is not written yet
+     - stab_az, and hyst at every corner (row comparator_hysteresis); the fault entries fault_az_switch_drain and fault_az_switch_drain_gain of signoff/col_core.toml
+     - met; both fault entries caught. One crossed switch shorts both inputs to dn, so the loop loses its gain (-176.7 dB) rather than turning positive, which fails autozero_loop_stability (no unity-gain crossing) and first_stage_gain
    * - S1
      - a dark pixel whose signal crossing falls a few codes before the signal window opens reads 1023 under the plan's no-edge rule
      - high
@@ -81,7 +83,73 @@ second. The states are those of the schematic runs listed in the README.
      - medium
      - the aggregate stays dark in the signal ramp of the 80 mV row and of code_fs1, so it disturbs only the reset count
      - code (80 mV row) and code_fs1
-     - met at every corner (80 mV row error at most 0.67 LSB, code_fs1 0.62 LSB at tt)
+     - met at every corner (80 mV row error at most 0.71 LSB, code_fs1 1.00 LSB at tt)
+   * - R10
+     - C3 returns to the columns' vss, which carries ls_down's through-current (69 uA for 44 ns a column at each flip); with 0.5 ohm in the column vss, code_error_80mV read -22.6 LSB at tt
+     - high
+     - C3 on the new col_core pin vss_quiet, which joins the ramp path's ground beside ramp_gen's capacitor; ls_down's first stage 0.6u/3u over 0.3u/3u (4.0 to 7.6 uA peak); whole-circuit benches on the floorplan's rails
+     - code and code_fs1 with the rails at every corner; the project's row rail_bounce; the side-by-side runs with ideal rails in doc/design_notes.rst
+     - met at every corner (code errors at most 0.71 LSB, code_fs1 1.00 LSB, bounce at most 3.6 mV)
+   * - R11
+     - bias_gen's ramp-leg filter settles in about 18 us, not the 3.5 us that its comment implied, and the first row after power-up is not valid
+     - low
+     - comment corrected; settling time stated
+     - ``make bias-settle`` (schematic)
+     - stated: the ramp current settles to 1e-4 in 244 us (tt), 348 us (slow_cold) and 161 us (fast_hot), so rows of the first 0.35 ms are not valid
+   * - R12
+     - the Icarus range test checks rng only after a whole row with range_sel held, so logic that copies range_sel to rng every cycle passes
+     - high
+     - change range_sel in mid-row, check that rng changes only at the next row's start, and check rng_l in the cosimulation smoke test
+     - the Icarus test with a mutant
+     - open: goes with the logic's self-checking bench, which is not built yet (signoff/pending)
+   * - R13
+     - code error is taken against the same recorded ramp, so a 0.5 V bench that ran the 1.0 V range still reads near 0
+     - medium
+     - the code bench is told its range and prints each row's LSB; an LSB outside 0.404 to 0.597 mV (0.5 V range) or 0.807 to 1.194 mV (1.0 V range) is a measurement error
+     - synthetic records of the wrong range in both directions and at both band edges; mutant code_post_any_range
+     - met (0.487 and 0.975 mV at tt; mutant caught)
+   * - R14
+     - the reset margin is taken against the nominal window, while the synchroniser shifts the counted window by 2 codes (a flip at 126.4 reads 1023 with a margin of 1.6)
+     - medium
+     - margin against the counted window, with SYNC_LATENCY from meas/sync_latency.svh, which the Icarus testbench includes
+     - synthetic records at both ends of the window; Icarus cases reset_before, reset_first, reset_last and reset_past; mutant code_nominal_window
+     - met (margin at least 48.4 codes; cases pass, mutant caught)
+   * - R15
+     - the measurement code's missing- and garbled-input tests fail for other reasons than they name, no test fails when a guard of read_wrdata is removed, and the kick's worst-of picks are untested in both orders
+     - medium
+     - case files complete but for one defect, matched messages, paths from the project root, a test for each guard, kick picks in both orders
+     - pytest, and ``make test-mutants`` (8 mutants of the guards and picks)
+     - met (every mutant caught in the CI run)
+   * - R16
+     - the 1.0 V range converts only 1024 - N_reset codes, so a 1.0 V swing reads 1023 at tt
+     - medium
+     - the linear input range of both ranges is stated at each corner; a slope trim or a longer ramp is a later mode
+     - ``make linear-range`` on 5665a67 (whole circuit, col_core extracted, 1024-code window)
+     - stated in the README: 1.0 V range up to 952 mV (tt), 863 mV (slow_cold), 1061 mV (fast_hot)
+   * - R17
+     - the noise estimate left out comp_cs, whose input noise reaches the decision through the first stage's gain
+     - low
+     - noise taken at comp_cs's output with ls_down's input at its threshold, referred to the pixel through the gain at each frequency
+     - noise at 27 and 105 C
+     - met (0.165 and 0.194 mV over both decisions, 0.118 and 0.138 mV per decision; comp_cs adds 0.018 mV)
+   * - R18
+     - the 0.5 ohm rail assumed a 5.1 um pitch, while the capacitor units need 20 um or more, and 15 mV of bounce moved a crossing by more than a code
+     - medium
+     - rails from the drawn floorplan: 24 um pitch, TopMetal2 straps of 20 um (vdd, vss) and 10 um (vddl, vss_quiet), 0.845 and 1.69 ohm; a crossing at four times them
+     - code at every corner on these rails; code at tt with rail_scale = 4 in ``make crossings``
+     - met; at four times the rails the code rows hold (0.07 and -0.35 LSB) and the bounce reads 10.2 mV (doc/crossings.rst)
+   * - R19
+     - 256 counters draw about 10 mA from vddl, four times the comparators' flip current, if they return on the columns' vss
+     - medium
+     - the logic returns on its own ground, joined to vss at the pad
+     - the whole-circuit benches, whose logic cells sit on their own ground and vddl
+     - met in the benches; the datasheet, not written yet, must state the ground split
+   * - R20
+     - a 10 uA peak limit on ls_down's first stage holds at tt only
+     - low
+     - the rail bounce is budgeted instead (8 mV at every corner)
+     - code at every corner (row rail_bounce); the crossings
+     - met (1.7 to 3.6 mV at the corners, at most 3.7 mV at the crossings on the floorplan's rails)
 
 One claim of the first plan was wrong but harmless. The tail of comp_pre keeps its headroom at the end of a
 dark ramp, because the pair's common source follows the lower gate (INN).
