@@ -135,7 +135,7 @@ At four times the rails (tt_rails_x4) the code rows hold (0.07 and -0.35 LSB), b
 10.2 mV, which misses the 8 mV of the project's row rail_bounce. That row budgets the bounce on the
 floorplan's rails, where it reads 2.7 mV at tt, and the bounce grows in proportion to the rails'
 resistance. The crossing shows that the code rows keep their margin when the rails are four times worse,
-which is what it is for, so the miss is recorded here and not mended.
+which is what it is for. The miss is not mended, and it stands in ``signoff/pending`` with its figure.
 
 ramp_inl at slow_cold_bcs first read 0.016 mV, which signoff judged "not measured" because a figure that
 far below its limit looks as if it had lost its unit's prefix. The figure is in mV, so the ramp_inl bench

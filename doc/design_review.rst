@@ -137,7 +137,7 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - medium
      - rails from the drawn floorplan: 24 um pitch, TopMetal2 straps of 20 um (vdd, vss) and 10 um (vddl, vss_quiet), 0.845 and 1.69 ohm; a crossing at four times them
      - code at every corner on these rails; code at tt with rail_scale = 4 in ``make crossings``
-     - met; at four times the rails the code rows hold (0.07 and -0.35 LSB) and the bounce reads 10.2 mV (doc/crossings.rst)
+     - met on the floorplan's rails; at four times them the code rows hold (0.07 and -0.35 LSB) and the bounce reads 10.2 mV, over its 8 mV budget, listed in signoff/pending (doc/crossings.rst)
    * - R19
      - 256 counters draw about 10 mA from vddl, four times the comparators' flip current, if they return on the columns' vss
      - medium

@@ -109,7 +109,9 @@ Rows converted in the first 0.35 ms, about 21 rows, are not valid.
 What is not built yet stands in `signoff/pending`, which CI prints: the column model and its agreement row
 (and the model figure that the ramp buffer's n-well fault must also move), the logic bench and reset test
 with the counter's planted fault, and the OpenROAD flow. hosramp's run therefore ends in SIGNOFF OPEN. No
-figure of a built part is unmet.
+figure of a built part is unmet in CI. Outside CI, the code bench at four times the floorplan's rails
+(`make crossings`) meets the code rows but reads a rail bounce of 10.2 mV against the 8 mV that the row
+rail_bounce budgets for the floorplan's rails, and that miss is listed there too.
 
 ## Layout of the repository
 
