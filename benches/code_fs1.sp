@@ -18,35 +18,10 @@ Vfd fd_src 0 PWL(0 {fd_reset} {row1 + 480*cycle} {fd_reset} {row1 + 490*cycle} {
 Vagg agg_src 0 PWL(0 1.5 {row1 + 228*cycle} 1.5 {row1 + 230*cycle} {1.5 + 2*lsb})
 
 .control
-save time ramp pix az ramp_en clk cmp valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdd_col vddl_col vss_col vss_quiet vss_ramp vdd_ramp vbp vbpc
+save time ramp pix az ramp_en clk cmp valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdd_col vddl_col vss_col
 tran 1n 9.6u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata code.txt ramp pix az ramp_en clk cmp valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
-
-* rail bounce: largest peak-to-peak of the column rails inside the counted windows
-* The windows are cycles 290 to 417 and 668 to 923 of each row. A window with too few points
-* reads 1 V, so a run that stopped early can't pass.
-let bounce = 0
-compose window_stops values 4.265e-6 9.325e-6
-let index = 0
-foreach start 2.985e-6 6.765e-6
-  let inside = (time ge $start) * (time le window_stops[index])
-  if mean(inside)*length(inside) < 100
-    let bounce = 1
-  end
-  foreach rail vdd_col vddl_col vss_col
-    let swing = vecmax(v($rail)*inside - 1e3*(1 - inside)) + vecmax(-v($rail)*inside - 1e3*(1 - inside))
-    if swing > bounce
-      let bounce = swing
-    end
-  end
-  let index = index + 1
-end
-let bounce_mv = 1e3*bounce
-echo "bounce_mv = $&bounce_mv"
-
-* rails for inspection
-wrdata rails.txt vdd_col vddl_col vss_col vss_quiet vss_ramp vdd_ramp vbp vbpc
+wrdata code.txt ramp pix az ramp_en clk cmp valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdd_col vddl_col vss_col
 .endc
 .end

@@ -156,9 +156,10 @@ resistance (0 gives ideal rails).
 
 When a row flips, 255 columns switch within a few nanoseconds. The first stage of ls_down then
 conducts through while comp_cs's output crosses its threshold, and it is sized long and narrow so
-that the bounce stays at 2.35 mV (tt), 1.34 mV (slow_cold) and 3.31 mV (fast_hot) against a budget of
-8 mV, measured by the code bench as the largest peak-to-peak of the three column rails inside the
-counted windows (``signoff sim signoff/hosramp.toml code -j 3``, schematic).
+that the bounce stays at 2.68 mV (tt), 1.72 mV (slow_cold) and 3.60 mV (fast_hot) against a budget of
+8 mV. The code bench's post script measures it as the largest peak-to-peak of the three column rails
+inside the counted windows that it finds from the logic's signals (CI run on c009c0d, col_core
+extracted).
 
 Start-up
 --------

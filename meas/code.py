@@ -147,6 +147,27 @@ def row_windows(data, signal_codes):
     return rows, period
 
 
+COLUMN_RAILS = ("vdd_col", "vddl_col", "vss_col")
+
+
+def rail_bounce(data, windows, rails=COLUMN_RAILS):
+    """Largest peak-to-peak of the column rails inside the counted windows of every row, in volts."""
+    missing = [name for name in rails if name not in data]
+    if missing:
+        raise MeasurementError(f"missing vectors {missing}")
+    time = data["time"]
+    worst = 0.0
+    for row in windows:
+        for start, stop in ((row.reset_start, row.reset_end), (row.signal_start, row.signal_end)):
+            inside = (time >= start) & (time <= stop)
+            if inside.sum() < 4:
+                raise MeasurementError(f"too few points in the window {start:g} to {stop:g}")
+            for name in rails:
+                values = data[name][inside]
+                worst = max(worst, float(values.max() - values.min()))
+    return worst
+
+
 def measure_rows(data, signal_codes, latency=None):
     """Every converted row of a whole-circuit run, in order.
 

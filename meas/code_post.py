@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from .code import measure_rows
+from .code import measure_rows, rail_bounce, row_windows
 from .wave import MeasurementError, read_wrdata, report
 
 CODES = 1024
@@ -44,6 +44,7 @@ def figures(data, signal_codes, swings, full_scale):
         out += [(f"err{swing}_lsb", row.error), (f"code{swing}", row.code), (f"pred{swing}", row.predicted),
                 (f"n_reset{swing}", row.reset_flip), (f"left{swing}", row.codes_left),
                 (f"lsb{swing}_mv", row.lsb_mv), (f"kick{swing}_mv", row.kick_mv)]
+    out.append(("bounce_mv", 1e3 * rail_bounce(data, row_windows(data, signal_codes)[0])))
     out.append(("rst_margin_codes", min(row.reset_margin for row in rows)))
     out.append(("kick_lsb", max(row.kick_mv / row.lsb_mv for row in rows)))
     return out

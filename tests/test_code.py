@@ -20,11 +20,12 @@ def square(time, start, stop):
     return ((time >= start) & (time < stop)).astype(float)
 
 
-def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kicks=None):
+def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kicks=None, pulses=()):
     """A whole-circuit record with rows of (swing in codes, extra reset offset in codes, code read out).
 
     kicks gives each row a pair of ramp kicks in mV, (reset, signal), that start at the aggregate's
-    flips and decay over KICK_TAU codes.
+    flips and decay over KICK_TAU codes. pulses are (rail, first cycle, last cycle, mV) steps on the
+    column rails, in cycles of the whole record.
     """
     row_cycles = 1000
     time = np.arange(0, row_cycles * len(rows) * PERIOD + 50 * PERIOD, STEP)
@@ -70,6 +71,10 @@ def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kick
     data.update(ramp=ramp + bumps, pix=pix, az=az, ramp_en=ramp_en, cmp=cmp, agg_cmp=agg, valid=valid)
     for bit in range(11):
         data[f"code{bit}"] = bits[bit]
+    for rail, level in (("vdd_col", 3.3), ("vddl_col", 1.2), ("vss_col", 0.0)):
+        data[rail] = np.full_like(time, level)
+    for rail, first, last, size_mv in pulses:
+        data[rail] = data[rail] + size_mv * 1e-3 * square(cycle, first, last)
     return data
 
 
@@ -273,3 +278,30 @@ def test_post_needs_the_range():
         code_post.main(["256", "40"])
     with pytest.raises(SystemExit):
         code_post.main(["--range", "0.7", "256", "40"])
+
+
+# rail bounce inside the counted windows
+def test_bounce_inside_the_reset_window_is_read():
+    figures = dict(code_post.figures(synthetic([(40, 0, 40)], pulses=[("vss_col", 330, 340, 3.0)]),
+                                     SIGNAL_CODES, [40], 0.5))
+    assert figures["bounce_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_bounce_outside_the_windows_is_ignored():
+    figures = dict(code_post.figures(synthetic([(40, 0, 40)], pulses=[("vdd_col", 100, 120, 50.0)]),
+                                     SIGNAL_CODES, [40], 0.5))
+    assert figures["bounce_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bounce_takes_the_worst_rail_in_either_order():
+    for pulses in ([("vss_col", 330, 340, 2.0), ("vdd_col", 700, 710, 5.0)],
+                   [("vss_col", 330, 340, 5.0), ("vdd_col", 700, 710, 2.0)]):
+        figures = dict(code_post.figures(synthetic([(40, 0, 40)], pulses=pulses), SIGNAL_CODES, [40], 0.5))
+        assert figures["bounce_mv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_bounce_without_a_rail_fails():
+    data = synthetic([(40, 0, 40)])
+    del data["vddl_col"]
+    with pytest.raises(MeasurementError, match="missing vectors.*vddl_col"):
+        code_post.figures(data, SIGNAL_CODES, [40], 0.5)
