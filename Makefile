@@ -83,3 +83,10 @@ linear-range: all
 # Settling of the bias and the ramp current after power-up, at every corner, outside CI.
 bias-settle:
 	signoff sim runs/long.toml bias_settle -j 3
+
+# The datasheet's table of results, from the values that the last signoff run left in build/signoff.
+# RUN names that run in the datasheet, for example RUN="the CI run on commit 1234abc".
+.PHONY: datasheet-results
+datasheet-results:
+	@test -n "$(RUN)" || { echo "RUN must name the signoff run that made build/signoff" >&2; exit 1; }
+	$(PYTHON) doc/results.py --run "$(RUN)" doc/datasheet.rst

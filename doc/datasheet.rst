@@ -1,0 +1,201 @@
+hosramp column ADC
+==================
+
+hosramp digitises the pixel columns of an image sensor with a 10-bit single-slope conversion and digital
+correlated double sampling, in IHP SG13G2. Each column holds a comparator core and an 11-bit up/down
+counter. The ramp generator, its buffer, the bias and the sequencer are shared by 256 columns. A row is
+converted in 1700 cycles of a 100 MHz clock (17.0 us), and every column returns a signed CDS code of the
+swing of its pixel line below the reset level, clamped at 1023.
+
+The pixel line and the ramp couple through two equal MIM capacitors (C1 and C2) onto the comparator input.
+The comparator is auto-zeroed once a row at the pixel's reset level, so both of its decisions happen at the
+same input voltage and on the same ramp slope. Its offset, its delay and the kT/C sampled at auto-zero cancel
+in CDS, and the column fixed pattern rests on the ratio C1/C2.
+
+Organisation
+------------
+
+============== ======= ==================================================================================
+part           count   contents
+============== ======= ==================================================================================
+col_core       256     C1, C2 and C3, the auto-zero switches with their dummies, the two comparator stages
+                       and the level shifter to vddl (drawn, 24 um by 441.8 um)
+counter        256     two-flop synchroniser on cmp and the 11-bit signed up/down counter with its clamp
+ramp path      1       bias_gen (from the 2 uA reference), ramp_gen (20 pF integrator, two ranges) and
+                       ramp_buf (PMOS follower driving the ramp line)
+sequencer      1       row sequencer with the start and range_sel synchronisers, and five level shifters
+                       (ls_up) to 3.3 V for az, azb, ramp_rst, ramp_en and rng
+============== ======= ==================================================================================
+
+The logic is delivered as one column's worth in ``rtl/hosramp_ctrl.sv``, which joins the sequencer
+(``hosramp_seq``) to one counter (``hosramp_counter``). An array instantiates the sequencer once and a
+synchroniser and counter in each column.
+
+Pins
+----
+
+========== ========= ================================================================================
+pin        direction function
+========== ========= ================================================================================
+vdd        supply    3.3 V analog supply of the columns and of the ramp path
+vss        ground    analog ground of the columns and of the ramp path
+vddl       supply    1.2 V supply of the columns' output inverters (ls_down) and of the logic, on separate
+                     straps joined at the pad
+vss_logic  ground    the logic's own ground, joined to vss only at the pad
+iref       input     2 uA reference current, sunk into bias_gen
+pix[255:0] input     pixel column lines, one a column (source follower output with its current sink)
+clk        input     100 MHz conversion clock, 1.2 V
+rst_n      input     asynchronous reset, active low
+start      input     starts a row while high at the end of the previous one (synchronised)
+range_sel  input     0 selects the 0.5 V range, 1 the 1.0 V range, taken at the start of each row
+tx_win     output    high while the pixel array may transfer the photo charge (cycles 428 to 627)
+code[10:0] output    signed CDS code of each column, two's complement
+valid      output    high in the 8 result cycles of a row (1692 to 1699); code holds until the next result
+========== ========= ================================================================================
+
+col_core, the drawn cell, has these ports.
+
+========= =================================================================================
+port      connection
+========= =================================================================================
+vdd, vss  the columns' analog supply and ground straps (TopMetal2, 20 um)
+vddl      ls_down's output inverter supply (TopMetal2, 10 um)
+vss_quiet C3's bottom plates only; it joins the ramp path's ground beside ramp_gen's integrating
+          capacitor and carries no DC current (TopMetal2, 10 um)
+vbp, vbpc the columns' bias and cascode lines from bias_gen
+pix       the column's pixel line
+ramp      the ramp line from ramp_buf
+az, azb   auto-zero switch controls from ls_up, at 3.3 V
+cmp       comparator output at vddl levels, high once the ramp has crossed
+========= =================================================================================
+
+Supplies and grounds
+--------------------
+
+The columns' vdd and vss carry the comparator currents and the flip currents of the level shifters. C3
+holds the comparator's reference input, and it must return to a node that moves no more than the pixel line
+and the ramp do, so its bottom plates go to vss_quiet. vss_quiet carries no DC current and must meet the
+ramp path's ground at one point, beside ramp_gen's integrating capacitor.
+
+The counters and the sequencer return on their own ground, vss_logic, which must be joined to vss only at the
+pad. 256 counters at 100 MHz draw several milliamperes from vddl, and that current must not flow in the
+columns' vss, where it would move every comparator's source. The whole-circuit benches model the split with
+the floorplan's rail resistances (``benches/rails.spice``).
+
+Operating conditions
+--------------------
+
+==================================== ============= =========== ============
+quantity                             least         typical     greatest
+==================================== ============= =========== ============
+vdd                                  3.0 V         3.3 V       3.6 V
+vddl                                 1.08 V        1.2 V       1.32 V
+junction temperature                 -40 C                     105 C
+clk                                                100 MHz
+iref                                               2 uA
+columns on one ramp line                           256
+==================================== ============= =========== ============
+
+The pixel line couples to the comparator through C1 alone, so its DC level is free within the supply. The
+benches drive it from a bench pixel (an hv NMOS source follower at a floating-diffusion reset level of 2.7 V,
+a row switch, a 4 uA column sink and 2 pF of line), which puts the reset level at 1.69 V at tt.
+
+The corners of the specification are tt (typical process, 3.3 V and 1.2 V, 27 C), slow_cold (ss, 3.0 V and
+1.08 V, -40 C, worst-case passives) and fast_hot (ff, 3.6 V and 1.32 V, 105 C, best-case passives).
+
+Conversion
+----------
+
+A row begins on the first clock edge at which the synchronised start is high while the sequencer is idle or
+in the last cycle of a row, so a start held high converts rows back to back and a pulse during a row is
+ignored. range_sel is taken at the same edge and holds for the whole row.
+
+============ ============ ==========================================================================
+cycles       phase        action
+============ ============ ==========================================================================
+0 to 9       park         ramp held in reset, comparator in auto-zero
+10 to 69     pre-ramp     ramp runs for 60 cycles, so it is parked 20 codes above its start
+70 to 219    auto-zero    the comparator settles at the pixel's reset level
+220 to 239   release      auto-zero switches open
+240 to 249   return       ramp reset
+250 to 417   reset ramp   40 lead cycles, then 128 codes counted down until cmp rises
+418 to 627   transfer     ramp held in reset; tx_win is high from cycle 428 for 200 cycles
+628 to 1691  signal ramp  40 lead cycles, then 1024 codes counted up until cmp rises
+1692 to 1699 result       code loaded and valid raised
+============ ============ ==========================================================================
+
+The counter counts each window up to and including the code in which it first sees a rising edge of cmp,
+after the two-flop synchroniser. A cmp that is still high when a window opens is ignored. The code is the
+signal count less the reset count N_reset, which is the 20 codes of the pre-ramp plus the comparator's delay
+and residual offset (about 50 codes at tt). The code is clamped at +1023, and a row reads 1023 when the
+signal window ends with no edge (a saturated pixel) or when the reset window ends with none (a pixel whose
+reset level fell after auto-zero, as in sun-lit pixels). A pixel whose signal crossing comes before the
+signal window (a pixel above its reset level, or dark with noise) reads -N_reset.
+
+Transfer function
+-----------------
+
+The ramp rises while the pixel line falls with light, and the code is the pixel swing in LSB:
+
+    code = (V_reset - V_signal) / LSB
+
+=============== ========== ============ ===========================================================
+range           LSB        ramp slope   full scale of 1024 codes
+=============== ========== ============ ===========================================================
+0.5 V (rng 0)   0.488 mV   48.8 mV/us   0.5 V, following the MIM corner from 0.91 to 1.11 of it
+1.0 V (rng 1)   0.977 mV   97.7 mV/us   1.0 V, following the MIM corner from 0.91 to 1.11 of it
+=============== ========== ============ ===========================================================
+
+The ramp current is derived from the external reference and integrated on a MIM capacitor, so the slope
+follows the capacitor corner, which no trim corrects. The signal window holds 1024 codes from which N_reset
+is spent, so the swing that converts linearly ends (1024 - N_reset) LSB below the reset level. The
+linear input range below was measured by ``make linear-range`` on commit 5665a67, on the whole circuit with
+col_core extracted and the product's 1024-code window (``runs/linear_range.md``). A swing just inside the top
+converted within 1 LSB of its predicted code, and a swing just beyond it read 1023, at every corner.
+
+========= ============ ============ ============
+range     tt           slow_cold    fast_hot
+========= ============ ============ ============
+0.5 V     0 to 474 mV  0 to 430 mV  0 to 528 mV
+1.0 V     0 to 952 mV  0 to 863 mV  0 to 1061 mV
+========= ============ ============ ============
+
+A swing beyond the top reads 1023.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project, as ``signoff run`` judged it at each corner in CI. The
+view says what ran. The whole-circuit rows simulate every analog block as transistors, with col_core from
+its extracted layout (capacitance only) and the logic in d_cosim, on the floorplan's rails. The comparator
+noise is an estimate from ``.noise`` at the decision point, because ngspice has no periodic noise analysis.
+A row over samples gives the sigma of 30 fixed-seed mismatch runs (column_fpn) or each sample's worst
+(range_ratio).
+
+.. results begin
+
+.. results end
+
+Power
+-----
+
+=================================== ========= ========================================================
+part                                power     source
+=================================== ========= ========================================================
+col_core, comparator and ls_down    20.4 uW   column_power, tt, col_core extracted
+ramp path and bias, a 256th share   6.7 uW    shared_power_per_column, tt, schematic
+counter at 100 MHz                            flow
+=================================== ========= ========================================================
+
+Layout
+------
+
+.. image:: col_core_layout.png
+   :alt: col_core layout
+
+col_core is 24 um wide and 441.8 um tall (10,603 um2), so 256 columns tile a row 6.144 mm long. C1, C2 and C3
+are one common-centroid array of 18 MIM units (D C A B C C B A C C A B C C B A C D, with A and B the units of
+C1 and C2 and D the dummies), and the input pair, the diode loads and the cross-coupled pair of the first
+stage are each drawn A B B A. The supply straps run across the pitch on TopMetal2 and join their neighbours'
+by abutment. DRC (the kit's KLayout deck) is clean and LVS matches. bias_gen, ramp_gen, ramp_buf and ls_up
+are not drawn.
