@@ -15,7 +15,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 LS_DOWN = {
     "MP1": ("pmos", 0.6, 3.0),
     "MN1": ("nmos", 0.3, 3.0),
-    "MP2": ("pmos", 3.0, 0.45),
+    "MP2": ("pmos", 1.0, 0.45),
     "MN2": ("nmos", 0.6, 0.45),
 }
 # Its slots are drawn for gates up to this long, so a slower first stage fits without moving anything.

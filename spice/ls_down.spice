@@ -8,8 +8,10 @@
 XMP1 mid in vdd vdd sg13_hv_pmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN1 mid in vss vss sg13_hv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output inverter on vddl, wide PMOS since it sees only vddl of gate drive at -40 C
-XMP2 out mid vddl vddl sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* output inverter on vddl
+* The PMOS sees only vddl of gate drive. It is kept narrow, because 255 columns raising their cmp
+* lines at once draw its peak current from vddl and return it through the lines' capacitance to vss.
+XMP2 out mid vddl vddl sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN2 out mid vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 .ends ls_down
