@@ -236,6 +236,63 @@ module tb_hosramp;
                      second_valid - first_valid));
   endtask
 
+  // rng changes, by cycle count
+  int rng_changes[$];
+  int valid_rises[$];
+  int rng_expected[$];
+  bit watching_rng = 1'b0;
+  logic rng_seen;
+
+  always @(negedge clk) begin
+    if (watching_rng && rng !== rng_seen) begin
+      rng_changes.push_back(cycle_count);
+      rng_seen = rng;
+    end
+  end
+
+  // Three rows back to back, range_sel toggled in the middle of each. rng may follow only at the
+  // next row's first cycle, which comes ROW_CYCLES - RESULT_CYCLE cycles after valid rises.
+  task automatic check_range_mid_row();
+    logic start_level;
+    bit ok;
+    string text;
+    pedestal = 5;
+    delay = 3;
+    swing = 60;
+    sag = 0;
+    residual = -1000;
+    range_sel = 1'b0;
+    repeat (4) @(negedge clk);
+    start_level = rng;
+    rng_changes.delete();
+    valid_rises.delete();
+    rng_seen = rng;
+    watching_rng = 1'b1;
+
+    @(negedge clk) start = 1'b1;
+    repeat (3) begin
+      @(posedge tx_win);
+      @(negedge clk) range_sel = !range_sel;
+      @(posedge valid);
+      valid_rises.push_back(cycle_count);
+    end
+    @(negedge clk) start = 1'b0;
+    wait (!valid);
+    repeat (20) @(negedge clk);
+    watching_rng = 1'b0;
+    range_sel = 1'b0;
+
+    rng_expected = '{valid_rises[0] + ROW_CYCLES - RESULT_CYCLE,
+                     valid_rises[1] + ROW_CYCLES - RESULT_CYCLE};
+    ok = start_level === 1'b0 && rng_changes.size() == rng_expected.size();
+    foreach (rng_expected[i]) if (ok && rng_changes[i] != rng_expected[i]) ok = 1'b0;
+    text = $sformatf("rng before=%b changes at", start_level);
+    foreach (rng_changes[i]) text = {text, $sformatf(" %0d", rng_changes[i])};
+    text = {text, ", row starts at"};
+    foreach (rng_expected[i]) text = {text, $sformatf(" %0d", rng_expected[i])};
+    report("range_mid_row", ok, text);
+  endtask
+
   initial begin
     // outputs during and after reset
     @(posedge clk) #1;
@@ -274,6 +331,7 @@ module tb_hosramp;
     range_sel = 1'b0;
 
     check_back_to_back();
+    check_range_mid_row();
 
     report("no_unknowns", unknowns == 0, $sformatf("unknown samples=%0d", unknowns));
     $display("DONE %0d passed, %0d failed", passed, failed);

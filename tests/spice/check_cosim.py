@@ -36,6 +36,8 @@ EDGES = [
     ("tx_win", "rise", [428]),
     ("tx_win", "fall", [628]),
     ("valid", "rise", [668 + SIGNAL_CODES]),
+    ("rng_l", "rise", [0]),
+    ("rng_l", "fall", []),
 ]
 
 

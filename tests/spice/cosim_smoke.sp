@@ -22,7 +22,8 @@ Vrst rst_src 0 PWL(0 0 5n 0 5.2n {vddl})
 Rrst rst_src rst_n 1k
 Vstart start_src 0 PWL(0 0 5n 0 5.2n {vddl} 100n {vddl} 100.2n 0)
 Rstart start_src start 1k
-Vrange range_src 0 0
+* range_sel high with start and low in mid-row, which rng_l must ignore until the next row
+Vrange range_src 0 PWL(0 0 5n 0 5.2n {vddl} 4500n {vddl} 4500.2n 0)
 Rrange range_src range_sel 1k
 
 * comparator flips mid-cycle at reset code 30 and signal code 133, so the row reads 103
