@@ -5,9 +5,9 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl bench layout layout-png test test-python test-rtl test-cosim test-mutants signoff crossings clean
+.PHONY: all rtl model bench layout layout-png test test-python test-rtl test-cosim test-mutants signoff crossings clean
 
-all: rtl bench layout
+all: rtl model bench layout
 
 test: test-python test-mutants test-rtl test-cosim
 
@@ -24,6 +24,20 @@ rtl: $(COSIM_IMAGES)
 $(BUILD)/rtl/hosramp_w%.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s hosramp_cosim -Phosramp_cosim.SIGNAL_CODES=$* -o $@ $(RTL)
+
+# column model in Icarus: rows of a pixel list, and the ramp alone
+MODEL := model/hosramp_params.sv model/hosramp_ramp.sv model/hosramp_comparator.sv model/hosramp_column.sv
+MODEL_IMAGES := $(BUILD)/model/rows.vvp $(BUILD)/model/ramp.vvp
+
+model: $(MODEL_IMAGES)
+
+$(BUILD)/model/rows.vvp: $(MODEL) model/hosramp_rows_tb.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s hosramp_rows_tb -o $@ $(MODEL) model/hosramp_rows_tb.sv $(filter-out rtl/hosramp_cosim.sv,$(RTL))
+
+$(BUILD)/model/ramp.vvp: model/hosramp_params.sv model/hosramp_ramp.sv model/hosramp_ramp_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s hosramp_ramp_tb -o $@ model/hosramp_params.sv model/hosramp_ramp.sv model/hosramp_ramp_tb.sv
 
 # col_core drawn with the kit's PCells, in the klayout module of PYTHON_EXE
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module))

@@ -1,0 +1,103 @@
+`timescale 1ns / 1ps
+
+// Rows of the column model from a list (+rows=PATH, one "range reset_level signal_level" a row,
+// range 1 for the 1.0 V range, levels in V at the pixel line). Rows run back to back, and each
+// result is printed as "row N range R reset V signal V code C".
+module hosramp_rows_tb;
+
+  parameter int SIGNAL_CODES = 1024;
+
+  // the pixel settles inside tx_win, so the signal level is applied this many cycles into it
+  localparam int TRANSFER_CYCLES = 60;
+  localparam int MAX_ROWS = 65536;
+
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, range_sel = 1'b0;
+  real v_pix;
+  logic az, azb, ramp_rst, ramp_en, rng, tx_win, valid, cmp;
+  logic signed [10:0] code;
+  real v_ramp, v_inp;
+
+  hosramp_column #(
+      .SIGNAL_CODES(SIGNAL_CODES)
+  ) column (
+      .clk(clk),
+      .rst_n(rst_n),
+      .start(start),
+      .range_sel(range_sel),
+      .v_pix(v_pix),
+      .az(az),
+      .azb(azb),
+      .ramp_rst(ramp_rst),
+      .ramp_en(ramp_en),
+      .rng(rng),
+      .tx_win(tx_win),
+      .valid(valid),
+      .code(code),
+      .v_ramp(v_ramp),
+      .v_inp(v_inp),
+      .cmp(cmp)
+  );
+
+  always #5 clk = !clk;
+
+  // row list
+  int ranges[MAX_ROWS];
+  real resets[MAX_ROWS], signals[MAX_ROWS];
+  int rows;
+
+  initial begin
+    string path, line, extra;
+    int handle, fields, number, range_value;
+    real reset_level, signal_level;
+
+    if (!$value$plusargs("rows=%s", path)) $fatal(1, "rows: no +rows=PATH given");
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "rows: can't open %s", path);
+    rows = 0;
+    number = 0;
+    while ($fgets(line, handle)) begin
+      number++;
+      extra = "";
+      fields = $sscanf(line, "%d %f %f %s", range_value, reset_level, signal_level, extra);
+      if (fields == 0 || (fields < 0 && extra == "")) continue;
+      if (fields != 3 || (range_value != 0 && range_value != 1))
+        $fatal(1, "rows: %s:%0d: unparsed line '%s'", path, number, line);
+      if (rows == MAX_ROWS) $fatal(1, "rows: more than %0d rows", MAX_ROWS);
+      ranges[rows] = range_value;
+      resets[rows] = reset_level;
+      signals[rows] = signal_level;
+      rows++;
+    end
+    $fclose(handle);
+    if (rows == 0) $fatal(1, "rows: %s lists no row", path);
+  end
+
+  // stimulus and results
+  int row;
+
+  initial begin
+    #0;
+    row = 0;
+    range_sel = ranges[0][0];
+    v_pix = resets[0];
+    #40 rst_n = 1'b1;
+    #20 start = 1'b1;
+
+    while (row < rows) begin
+      @(posedge tx_win);
+      repeat (TRANSFER_CYCLES) @(posedge clk);
+      v_pix = signals[row];
+      @(posedge valid);
+      #1;
+      $display("row %0d range %0d reset %.6f signal %.6f code %0d", row, rng, resets[row], signals[row], code);
+      if (rng !== ranges[row][0]) $fatal(1, "rows: row %0d ran range %b, listed %0d", row, rng, ranges[row]);
+      row++;
+      if (row < rows) begin
+        range_sel = ranges[row][0];
+        v_pix = resets[row];
+      end
+    end
+    $finish;
+  end
+
+endmodule
