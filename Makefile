@@ -5,11 +5,11 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl model bench layout layout-png test test-python test-rtl test-cosim test-mutants signoff crossings clean
+.PHONY: all rtl model bench layout layout-png test test-python test-rtl test-rtl-mutants test-cosim test-mutants logic-bench signoff crossings clean
 
 all: rtl model bench layout
 
-test: test-python test-mutants test-rtl test-cosim
+test: test-python test-mutants test-rtl test-rtl-mutants test-cosim
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -70,6 +70,14 @@ $(BUILD)/bench/col_agg.spice: benches/make_aggregate.py $(EXTRACTED)
 
 test-rtl:
 	$(PYTHON) tests/rtl/run_rtl.py
+
+# each RTL mutant must fail its named cases of the Icarus testbench
+test-rtl-mutants:
+	$(PYTHON) tests/rtl/run_mutants.py
+
+# the logic bench as signoff runs it: the testbench around the column model and the reset test
+logic-bench:
+	$(PYTHON) tests/rtl/run_logic.py
 
 test-cosim: rtl
 	$(PYTHON) tests/spice/check_cosim.py

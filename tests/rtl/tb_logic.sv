@@ -1,0 +1,484 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of the column logic around the real-number column model. Each row's
+// expected code comes from the model's cmp, sampled on the clock, the windows that the sequencer
+// opens (LEAD cycles after each ramp_en edge), SYNC_LATENCY and the no-edge rules, never from the
+// counter. Every case prints one RESULT line.
+module tb_logic;
+
+  parameter int SIGNAL_CODES = 1024;
+
+  localparam int PRE_START = 10;
+  localparam int LEAD = 40;
+  localparam int RESET_CODES = 128;
+  localparam int RESULT_CYCLE = 668 + SIGNAL_CODES;
+  localparam int ROW_CYCLES = RESULT_CYCLE + 8;
+  localparam int WHITE = 1023;
+  localparam int HISTORY = 4096;
+  `include "sync_latency.svh"
+
+  // pixel line: reset level, a move after release (falling is positive) and the transferred swing
+  localparam real PIXEL_RESET = 2.0;
+  localparam int DROP_START = 5;
+  localparam int DROP_CYCLES = 10;
+  localparam int SWING_START = 20;
+  localparam int SWING_CYCLES = 40;
+
+  // nominal LSB at the pixel, only to place rows inside the windows
+  localparam real LSB_HALF = 0.5 / 1024;
+  localparam real LSB_FULL = 1.0 / 1024;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic start = 1'b0;
+  logic range_sel = 1'b0;
+  real v_pix = PIXEL_RESET;
+  logic az, azb, ramp_rst, ramp_en, rng, tx_win, valid, cmp;
+  logic signed [10:0] code;
+  real v_ramp, v_inp;
+
+  hosramp_column #(
+      .SIGNAL_CODES(SIGNAL_CODES)
+  ) column (
+      .clk(clk),
+      .rst_n(rst_n),
+      .start(start),
+      .range_sel(range_sel),
+      .v_pix(v_pix),
+      .az(az),
+      .azb(azb),
+      .ramp_rst(ramp_rst),
+      .ramp_en(ramp_en),
+      .rng(rng),
+      .tx_win(tx_win),
+      .valid(valid),
+      .code(code),
+      .v_ramp(v_ramp),
+      .v_inp(v_inp),
+      .cmp(cmp)
+  );
+
+  always #5 clk = !clk;
+
+  // cmp level at the end of every cycle
+  int cycle_count = 0;
+  logic cmp_level[HISTORY];
+
+  always @(posedge clk) begin
+    cmp_level[cycle_count % HISTORY] = cmp;
+    cycle_count++;
+  end
+
+  // windows and flips of the current row, from the sequencer's ramp edges
+  int row_start = 0;
+  int reset_window = 0;
+  int signal_window = 0;
+  real reset_ramp_time = 0.0;
+  real signal_ramp_time = 0.0;
+  real reset_flip = -1.0;
+  real signal_flip = -1.0;
+  bit transferred = 1'b0;
+
+  always @(posedge ramp_en) begin
+    if (az) begin
+      row_start = cycle_count - PRE_START;
+      reset_flip = -1.0;
+      signal_flip = -1.0;
+    end else if (!transferred) begin
+      reset_window = cycle_count + LEAD;
+      reset_ramp_time = $realtime;
+    end else begin
+      signal_window = cycle_count + LEAD;
+      signal_ramp_time = $realtime;
+    end
+  end
+
+  always @(negedge az) transferred = 1'b0;
+  always @(posedge tx_win) transferred = 1'b1;
+
+  // first cmp rise of each ramp, in codes from the window's first counted code
+  always @(posedge cmp) begin
+    if (ramp_en && !transferred && reset_flip < 0)
+      reset_flip = ($realtime - reset_ramp_time) / 10.0 - LEAD;
+    if (ramp_en && transferred && signal_flip < 0)
+      signal_flip = ($realtime - signal_ramp_time) / 10.0 - LEAD;
+  end
+
+  // pixel settings, one entry a row, taken as auto-zero ends
+  real drop_queue[$];
+  real swing_queue[$];
+  real row_drop = 0.0;
+  real row_swing = 0.0;
+  int since_release = 0;
+  int since_transfer = -1;
+  int settings_missing = 0;
+
+  always @(negedge az) begin
+    if (drop_queue.size() == 0) begin
+      settings_missing++;
+      row_drop = 0.0;
+      row_swing = 0.0;
+    end else begin
+      row_drop = drop_queue.pop_front();
+      row_swing = swing_queue.pop_front();
+    end
+  end
+
+  function automatic real share(input int cycles, input int first, input int length);
+    if (cycles < first) return 0.0;
+    if (cycles >= first + length) return 1.0;
+    return real'(cycles - first) / length;
+  endfunction
+
+  always @(negedge clk) begin
+    if (az) begin
+      since_release = 0;
+      since_transfer = -1;
+      v_pix = PIXEL_RESET;
+    end else begin
+      since_release++;
+      if (tx_win && since_transfer < 0) since_transfer = 0;
+      if (since_transfer >= 0) since_transfer++;
+      v_pix = PIXEL_RESET - row_drop * share(since_release, DROP_START, DROP_CYCLES)
+          - row_swing * share(since_transfer, SWING_START, SWING_CYCLES);
+    end
+  end
+
+  // Expected count of one window by the rules: the logic sees cmp SYNC_LATENCY codes late, counts
+  // every code up to and including the one where it first sees a rise, and with no rise reads 0 if
+  // cmp is high at the close and white (-1 here) if it is low.
+  function automatic logic seen_level(input int first, input int offset);
+    return cmp_level[(first + offset - SYNC_LATENCY + HISTORY) % HISTORY];
+  endfunction
+
+  function automatic int expected_count(input int first, input int length);
+    for (int m = 0; m < length; m++)
+      if (seen_level(first, m) === 1'b1 && seen_level(first, m - 1) === 1'b0) return m + 1;
+    if (seen_level(first, length - 1) === 1'b1) return 0;
+    return -1;
+  endfunction
+
+  // row results, taken a cycle after valid rises
+  int result_code[$];
+  int result_expected[$];
+  int result_reset[$];
+  int result_signal[$];
+  int result_valid_cycle[$];
+  int result_row_start[$];
+  logic result_range[$];
+  real result_reset_flip[$];
+  real result_signal_flip[$];
+  int results_made = 0;
+  int results_taken = 0;
+
+  always @(posedge valid) begin
+    int reset_count, signal_count, want;
+    @(negedge clk);
+    reset_count = expected_count(reset_window, RESET_CODES);
+    signal_count = expected_count(signal_window, SIGNAL_CODES);
+    if (reset_count < 0 || signal_count < 0) want = WHITE;
+    else want = signal_count - reset_count > WHITE ? WHITE : signal_count - reset_count;
+    result_code.push_back(code);
+    result_expected.push_back(want);
+    result_reset.push_back(reset_count);
+    result_signal.push_back(signal_count);
+    result_valid_cycle.push_back(cycle_count);
+    result_row_start.push_back(row_start);
+    result_range.push_back(rng);
+    result_reset_flip.push_back(reset_flip);
+    result_signal_flip.push_back(signal_flip);
+    results_made++;
+  end
+
+  // unknown outputs once the first reset is over
+  int unknowns = 0;
+  bit checking_unknowns = 1'b0;
+
+  always @(negedge clk) begin
+    if (checking_unknowns && (^{az, azb, ramp_rst, ramp_en, rng, tx_win, code, valid} === 1'bx
+                              || azb !== !az)) begin
+      unknowns++;
+      if (unknowns <= 5) $display("UNKNOWN or azb wrong at %0t ns", $time);
+    end
+  end
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic report(input string name, input bit ok, input string detail);
+    $display("RESULT %s_w%0d %s %s", name, SIGNAL_CODES, ok ? "pass" : "fail", detail);
+    if (ok) passed++;
+    else failed++;
+  endtask
+
+  // One row's result against its expected code, and the range it ran. Waits on counters, since
+  // Icarus 13 can't wait on a queue's size.
+  int got, want, reset_count, signal_count, valid_cycle, started;
+  logic ran_range;
+  real flip_reset, flip_signal;
+
+  task automatic take_result();
+    wait (results_made > results_taken);
+    results_taken++;
+    got = result_code.pop_front();
+    want = result_expected.pop_front();
+    reset_count = result_reset.pop_front();
+    signal_count = result_signal.pop_front();
+    valid_cycle = result_valid_cycle.pop_front();
+    started = result_row_start.pop_front();
+    ran_range = result_range.pop_front();
+    flip_reset = result_reset_flip.pop_front();
+    flip_signal = result_signal_flip.pop_front();
+  endtask
+
+  function automatic string row_text();
+    return $sformatf("expected=%0d got=%0d counts=%0d,%0d flips=%.2f,%.2f range=%b", want, got,
+                     reset_count, signal_count, flip_reset, flip_signal, ran_range);
+  endfunction
+
+  // a counted flip must also sit where its crossing time puts it
+  function automatic bit flip_agrees(input int count, input real flip);
+    if (count <= 0) return 1'b1;
+    return flip >= -SYNC_LATENCY && count == int'($floor(flip)) + SYNC_LATENCY + 1;
+  endfunction
+
+  function automatic bit row_ok(input logic range_wanted);
+    return got == want && ran_range === range_wanted && valid_cycle - started == RESULT_CYCLE
+        && flip_agrees(reset_count, flip_reset) && flip_agrees(signal_count, flip_signal);
+  endfunction
+
+  task automatic queue_row(input real drop, input real swing);
+    drop_queue.push_back(drop);
+    swing_queue.push_back(swing);
+  endtask
+
+  // one row from a start pulse of a few cycles
+  task automatic pulse_row(input logic range_value, input real drop, input real swing,
+                           input int pulse_cycles);
+    queue_row(drop, swing);
+    range_sel = range_value;
+    @(negedge clk) start = 1'b1;
+    repeat (pulse_cycles) @(negedge clk);
+    start = 1'b0;
+    take_result();
+    wait (!valid);
+    repeat (4) @(negedge clk);
+  endtask
+
+  // single rows, with a condition of their own beside the expected code
+  task automatic check_row(input string name, input logic range_value, input real drop,
+                           input real swing, input int kind);
+    bit ok;
+    pulse_row(range_value, drop, swing, 3);
+    ok = row_ok(range_value);
+    case (kind)
+      0: ok &= signal_count > 0 && reset_count > 0;                  // both flips counted
+      1: ok &= got >= -1 && got <= 1;                                // dark
+      2: ok &= got < 0 && signal_count > 0;                          // negative
+      3: ok &= signal_count == 0 && got == -reset_count;             // signal flip before window
+      4: ok &= signal_count < 0 && reset_count > 0 && got == WHITE;  // saturated
+      5: ok &= reset_count < 0 && got == WHITE;                      // sun-lit
+      6: ok &= reset_count == 0 && signal_count > 0;                 // reset flip before window
+      default: ok = 1'b0;
+    endcase
+    report(name, ok, row_text());
+  endtask
+
+  localparam int BOTH = 0, DARK = 1, NEGATIVE = 2, EARLY = 3, SATURATED = 4, SUNLIT = 5, RISEN = 6;
+
+  // the same swing in both ranges reads twice the code in the 0.5 V range
+  int half_code;
+
+  task automatic check_ranges();
+    real swing;
+    bit ok;
+    swing = SIGNAL_CODES * LSB_HALF * 0.4;
+    pulse_row(1'b0, 0.0, swing, 3);
+    half_code = got;
+    ok = row_ok(1'b0) && signal_count > 0;
+    report("range_half", ok, row_text());
+    pulse_row(1'b1, 0.0, swing, 3);
+    ok = row_ok(1'b1) && signal_count > 0 && half_code - 2 * got >= -2 && half_code - 2 * got <= 2;
+    report("range_full", ok, {row_text(), $sformatf(" half=%0d", half_code)});
+  endtask
+
+  // Clamp: a pixel that rises after auto-zero leaves cmp high through the reset window (count 0),
+  // and a signal flip in the window's last code counts SIGNAL_CODES, one above the clamp. Two rows
+  // place the flip against the swing, since the model's LSB and delay are not known here.
+  real calibration_swing[2];
+  real calibration_flip[2];
+
+  task automatic check_clamp();
+    real rise, swing, target;
+    bit ok;
+    rise = -0.06;
+    calibration_swing[0] = -rise + SIGNAL_CODES * 0.25 * LSB_HALF;
+    calibration_swing[1] = -rise + SIGNAL_CODES * 0.5 * LSB_HALF;
+    for (int i = 0; i < 2; i++) begin
+      pulse_row(1'b0, rise, calibration_swing[i], 3);
+      calibration_flip[i] = flip_signal;
+      ok = row_ok(1'b0) && reset_count == 0 && signal_count > 0;
+      report($sformatf("risen_reset_%0d", i), ok, row_text());
+    end
+    target = SIGNAL_CODES - 1 - SYNC_LATENCY + 0.5;
+    swing = calibration_swing[0] + (target - calibration_flip[0])
+        * (calibration_swing[1] - calibration_swing[0]) / (calibration_flip[1] - calibration_flip[0]);
+    pulse_row(1'b0, rise, swing, 3);
+    ok = row_ok(1'b0) && reset_count == 0 && signal_count == SIGNAL_CODES
+        && got == (SIGNAL_CODES > WHITE ? WHITE : SIGNAL_CODES);
+    report("clamp", ok, row_text());
+  endtask
+
+  // start held: rows back to back, each with its own swing
+  task automatic check_back_to_back();
+    int codes[3], expected[3], valids[3];
+    bit ok;
+    ok = 1'b1;
+    for (int i = 0; i < 3; i++) queue_row(0.0, (i + 1) * SIGNAL_CODES * 0.2 * LSB_HALF);
+    range_sel = 1'b0;
+    @(negedge clk) start = 1'b1;
+    for (int i = 0; i < 3; i++) begin
+      take_result();
+      codes[i] = got;
+      expected[i] = want;
+      valids[i] = valid_cycle;
+      ok &= row_ok(1'b0) && signal_count > 0;
+      if (i == 2) start = 1'b0;
+    end
+    wait (!valid);
+    repeat (4) @(negedge clk);
+    ok &= codes[0] < codes[1] && codes[1] < codes[2];
+    ok &= valids[1] - valids[0] == ROW_CYCLES && valids[2] - valids[1] == ROW_CYCLES;
+    report("back_to_back", ok, $sformatf("expected=%0d,%0d,%0d got=%0d,%0d,%0d rows=%0d,%0d",
+           expected[0], expected[1], expected[2], codes[0], codes[1], codes[2],
+           valids[1] - valids[0], valids[2] - valids[1]));
+  endtask
+
+  // start pulses: a single cycle starts a row, and a pulse inside a row starts nothing
+  task automatic check_start_pulses();
+    int ramps;
+    bit ok;
+    pulse_row(1'b0, 0.0, SIGNAL_CODES * 0.3 * LSB_HALF, 1);
+    ok = row_ok(1'b0);
+    report("start_pulse", ok, row_text());
+
+    queue_row(0.0, SIGNAL_CODES * 0.3 * LSB_HALF);
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    @(posedge tx_win);
+    repeat (50) @(negedge clk);
+    start = 1'b1;
+    repeat (2) @(negedge clk);
+    start = 1'b0;
+    take_result();
+    ok = row_ok(1'b0);
+    ramps = 0;
+    fork
+      begin
+        repeat (ROW_CYCLES) @(negedge clk);
+      end
+      forever @(posedge ramp_en) ramps++;
+    join_any
+    disable fork;
+    ok &= ramps == 0 && az && ramp_rst && !valid;
+    report("start_in_row", ok, {row_text(), $sformatf(" ramps after=%0d", ramps)});
+  endtask
+
+  // reset in the signal ramp parks the column and clears the code; the next row converts
+  task automatic check_reset_mid_row();
+    bit parked, ok;
+    int results_before;
+    pulse_row(1'b1, 0.0, SIGNAL_CODES * 0.3 * LSB_FULL, 3);
+    queue_row(0.0, SIGNAL_CODES * 0.5 * LSB_HALF);
+    range_sel = 1'b1;
+    @(negedge clk) start = 1'b1;
+    repeat (3) @(negedge clk);
+    start = 1'b0;
+    @(posedge tx_win);
+    @(negedge tx_win);
+    repeat (SIGNAL_CODES / 2) @(negedge clk);
+    results_before = results_made;
+    #2 rst_n = 1'b0;
+    parked = 1'b1;
+    repeat (5) begin
+      @(negedge clk);
+      parked &= az === 1'b1 && azb === 1'b0 && ramp_rst === 1'b1 && ramp_en === 1'b0
+          && tx_win === 1'b0 && valid === 1'b0 && code === 11'sd0 && rng === 1'b0;
+    end
+    rst_n = 1'b1;
+    repeat (ROW_CYCLES) @(negedge clk);
+    parked &= results_made == results_before && az && ramp_rst && !valid && code === 11'sd0;
+    report("reset_parks", parked, $sformatf("az=%b ramp_rst=%b valid=%b code=%0d", az, ramp_rst, valid,
+                                            code));
+    range_sel = 1'b0;
+    pulse_row(1'b0, 0.0, SIGNAL_CODES * 0.5 * LSB_HALF, 3);
+    ok = row_ok(1'b0) && signal_count > 0;
+    report("after_reset", ok, row_text());
+  endtask
+
+  // range_sel moved in mid-row, start held: each row runs the range set at its start
+  task automatic check_range_in_row();
+    int codes[2];
+    bit ok;
+    ok = 1'b1;
+    queue_row(0.0, SIGNAL_CODES * 0.2 * LSB_HALF);
+    queue_row(0.0, SIGNAL_CODES * 0.2 * LSB_HALF);
+    range_sel = 1'b0;
+    @(negedge clk) start = 1'b1;
+    @(posedge tx_win);
+    range_sel = 1'b1;
+    take_result();
+    codes[0] = got;
+    ok &= row_ok(1'b0);
+    @(posedge tx_win);
+    start = 1'b0;
+    take_result();
+    codes[1] = got;
+    ok &= row_ok(1'b1);
+    wait (!valid);
+    repeat (4) @(negedge clk);
+    range_sel = 1'b0;
+    ok &= codes[0] - 2 * codes[1] >= -2 && codes[0] - 2 * codes[1] <= 2;
+    report("range_in_row", ok, $sformatf("got=%0d,%0d ranges=0,1", codes[0], codes[1]));
+  endtask
+
+  initial begin
+    repeat (4) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    checking_unknowns = 1'b1;
+
+    //        name               range  drop    swing (V at the pixel)      condition
+    check_row("ordinary",        1'b0,  0.0,    SIGNAL_CODES * 0.4 * LSB_HALF, BOTH);
+    check_row("dark_half",       1'b0,  0.0,    0.0,                           DARK);
+    check_row("dark_full",       1'b1,  0.0,    0.0,                           DARK);
+    check_row("negative",        1'b0,  0.0,    -8 * LSB_HALF,                 NEGATIVE);
+    check_row("negative_early",  1'b0,  0.0,    -120 * LSB_HALF,               EARLY);
+    check_row("saturated_half",  1'b0,  0.0,    SIGNAL_CODES * 1.5 * LSB_HALF, SATURATED);
+    check_row("saturated_full",  1'b1,  0.0,    SIGNAL_CODES * 1.5 * LSB_FULL, SATURATED);
+    check_row("sunlit_half",     1'b0,  0.15,   0.1,                           SUNLIT);
+    check_row("sunlit_full",     1'b1,  0.3,    0.1,                           SUNLIT);
+    check_row("risen_reset",     1'b0,  -0.06,  0.1,                           RISEN);
+
+    check_ranges();
+    check_clamp();
+    check_back_to_back();
+    check_start_pulses();
+    check_reset_mid_row();
+    check_range_in_row();
+
+    report("settings", settings_missing == 0 && drop_queue.size() == 0,
+           $sformatf("rows without settings=%0d left=%0d", settings_missing, drop_queue.size()));
+    report("no_unknowns", unknowns == 0, $sformatf("unknown samples=%0d", unknowns));
+    $display("DONE %0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  // guard against a hung row
+  initial begin
+    #(ROW_CYCLES * 10 * 40);
+    $display("TIMEOUT at %0t ns", $time);
+    $finish;
+  end
+
+endmodule
