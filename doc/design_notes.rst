@@ -311,3 +311,29 @@ Column FPN on the extracted core
    below it. The fixed seeds fall on the devices in netlist order, which differs between the two netlists,
    and we take that as the likely cause without having checked it further. The row keeps its margin
    (0.5 LSB).
+
+Logic bench and reset test
+--------------------------
+
+Figures in this section come from ``python3 tests/rtl/run_logic.py`` (``make logic-bench``) on the RTL in
+``rtl/`` and the column model with ``model/nominal.params``, unless a note says otherwise.
+
+Icarus stops on a wait for a queue's size
+   The first logic bench waited for the next row's result with ``wait (result_code.size() > 0)``, and vvp
+   stopped at once with ``internal error: 18vvp_fun_anyedge_aa: recv_object(...) not implemented``, so no
+   case reported. The monitor now counts the results it makes and the cases count those they take, and
+   the wait is on the two counters.
+
+Reset test blind to one output
+   The reset test first packed the logic's outputs into 17 bits, while az, azb, ramp_rst, ramp_en, rng,
+   tx_win, code and valid make 18. The concatenation was truncated without a warning and az was never
+   looked at. A trial on a scratch copy with rng and code left out of reset showed the slip, because it
+   named tx_win and ramp_en instead of rng and code[10]. The width is 18 now, and the testbench stops at
+   time zero if it no longer matches the outputs. The same trial read 12 unknown outputs in every
+   scenario, and the clean logic reads 0.
+
+Second row of a range case never started
+   A case that held start for two rows dropped it right after the first row's valid. start passes
+   through two flops and a row begins only in the previous row's last cycle, seven cycles after valid, so
+   the second row never began and the bench hit its time guard. The case now holds start until the
+   second row's transfer window.
