@@ -171,17 +171,19 @@ module tb_logic;
   int results_made = 0;
   int results_taken = 0;
 
+  int reset_expected, signal_expected, code_expected;
+
   always @(posedge valid) begin
-    int reset_count, signal_count, want;
     @(negedge clk);
-    reset_count = expected_count(reset_window, RESET_CODES);
-    signal_count = expected_count(signal_window, SIGNAL_CODES);
-    if (reset_count < 0 || signal_count < 0) want = WHITE;
-    else want = signal_count - reset_count > WHITE ? WHITE : signal_count - reset_count;
+    reset_expected = expected_count(reset_window, RESET_CODES);
+    signal_expected = expected_count(signal_window, SIGNAL_CODES);
+    if (reset_expected < 0 || signal_expected < 0) code_expected = WHITE;
+    else if (signal_expected - reset_expected > WHITE) code_expected = WHITE;
+    else code_expected = signal_expected - reset_expected;
     result_code.push_back(code);
-    result_expected.push_back(want);
-    result_reset.push_back(reset_count);
-    result_signal.push_back(signal_count);
+    result_expected.push_back(code_expected);
+    result_reset.push_back(reset_expected);
+    result_signal.push_back(signal_expected);
     result_valid_cycle.push_back(cycle_count);
     result_row_start.push_back(row_start);
     result_range.push_back(rng);
@@ -266,25 +268,25 @@ module tb_logic;
   endtask
 
   // single rows, with a condition of their own beside the expected code
+  localparam int BOTH = 0, DARK = 1, NEGATIVE = 2, EARLY = 3, SATURATED = 4, SUNLIT = 5, RISEN = 6;
+
   task automatic check_row(input string name, input logic range_value, input real drop,
                            input real swing, input int kind);
     bit ok;
     pulse_row(range_value, drop, swing, 3);
     ok = row_ok(range_value);
     case (kind)
-      0: ok &= signal_count > 0 && reset_count > 0;                  // both flips counted
-      1: ok &= got >= -1 && got <= 1;                                // dark
-      2: ok &= got < 0 && signal_count > 0;                          // negative
-      3: ok &= signal_count == 0 && got == -reset_count;             // signal flip before window
-      4: ok &= signal_count < 0 && reset_count > 0 && got == WHITE;  // saturated
-      5: ok &= reset_count < 0 && got == WHITE;                      // sun-lit
-      6: ok &= reset_count == 0 && signal_count > 0;                 // reset flip before window
+      BOTH: ok &= signal_count > 0 && reset_count > 0;
+      DARK: ok &= got >= -1 && got <= 1;
+      NEGATIVE: ok &= got < 0 && signal_count > 0;
+      EARLY: ok &= signal_count == 0 && got == -reset_count;
+      SATURATED: ok &= signal_count < 0 && reset_count > 0 && got == WHITE;
+      SUNLIT: ok &= reset_count < 0 && got == WHITE;
+      RISEN: ok &= reset_count == 0 && signal_count > 0;
       default: ok = 1'b0;
     endcase
     report(name, ok, row_text());
   endtask
-
-  localparam int BOTH = 0, DARK = 1, NEGATIVE = 2, EARLY = 3, SATURATED = 4, SUNLIT = 5, RISEN = 6;
 
   // the same swing in both ranges reads twice the code in the 0.5 V range
   int half_code;
@@ -449,7 +451,7 @@ module tb_logic;
     checking_unknowns = 1'b1;
 
     //        name               range  drop    swing (V at the pixel)      condition
-    check_row("ordinary",        1'b0,  0.0,    SIGNAL_CODES * 0.4 * LSB_HALF, BOTH);
+    check_row("ordinary",        1'b0,  0.0,    SIGNAL_CODES * 0.6 * LSB_HALF, BOTH);
     check_row("dark_half",       1'b0,  0.0,    0.0,                           DARK);
     check_row("dark_full",       1'b1,  0.0,    0.0,                           DARK);
     check_row("negative",        1'b0,  0.0,    -8 * LSB_HALF,                 NEGATIVE);

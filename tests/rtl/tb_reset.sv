@@ -5,7 +5,7 @@
 // row. Every output bit that is unknown on a falling clock edge from reset to the end is counted.
 module tb_reset;
 
-  localparam int SIGNAL_CODES = 256;
+  localparam int SIGNAL_CODES = 1024;
   localparam int ROW_CYCLES = 676 + SIGNAL_CODES;
   localparam int SCENARIOS = 5;
   localparam int OUTPUT_BITS = 18;
