@@ -5,11 +5,11 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl bench layout layout-png test test-python test-rtl test-cosim test-mutants signoff crossings clean
+.PHONY: all rtl model bench layout layout-png test test-python test-rtl test-rtl-mutants test-cosim test-mutants logic-bench signoff crossings clean
 
-all: rtl bench layout
+all: rtl model bench layout
 
-test: test-python test-mutants test-rtl test-cosim
+test: test-python test-mutants test-rtl test-rtl-mutants test-cosim
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +24,20 @@ rtl: $(COSIM_IMAGES)
 $(BUILD)/rtl/hosramp_w%.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s hosramp_cosim -Phosramp_cosim.SIGNAL_CODES=$* -o $@ $(RTL)
+
+# column model in Icarus: rows of a pixel list, and the ramp alone
+MODEL := model/hosramp_params.sv model/hosramp_ramp.sv model/hosramp_comparator.sv model/hosramp_column.sv
+MODEL_IMAGES := $(BUILD)/model/rows.vvp $(BUILD)/model/ramp.vvp
+
+model: $(MODEL_IMAGES)
+
+$(BUILD)/model/rows.vvp: $(MODEL) model/hosramp_rows_tb.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s hosramp_rows_tb -o $@ $(MODEL) model/hosramp_rows_tb.sv $(filter-out rtl/hosramp_cosim.sv,$(RTL))
+
+$(BUILD)/model/ramp.vvp: model/hosramp_params.sv model/hosramp_ramp.sv model/hosramp_ramp_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s hosramp_ramp_tb -o $@ model/hosramp_params.sv model/hosramp_ramp.sv model/hosramp_ramp_tb.sv
 
 # col_core drawn with the kit's PCells, in the klayout module of PYTHON_EXE
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module))
@@ -56,6 +70,14 @@ $(BUILD)/bench/col_agg.spice: benches/make_aggregate.py $(EXTRACTED)
 
 test-rtl:
 	$(PYTHON) tests/rtl/run_rtl.py
+
+# each RTL mutant must fail its named cases of the Icarus testbench
+test-rtl-mutants:
+	$(PYTHON) tests/rtl/run_mutants.py
+
+# the logic bench as signoff runs it: the testbench around the column model and the reset test
+logic-bench:
+	$(PYTHON) tests/rtl/run_logic.py
 
 test-cosim: rtl
 	$(PYTHON) tests/spice/check_cosim.py
