@@ -37,8 +37,9 @@ comp_cs   vdd vss vbp vbpc in out                 NMOS common source on dp, casc
                                                   MIM band limit for a pole near 1.5 MHz.
 ls_down   vdd vddl vss in out                     3.3 V inverter of long, narrow devices (0.6u/3u over
                                                   0.3u/3u) that holds the through-current of a flip to
-                                                  about 5 uA, then an hv inverter on vddl (3u/0.45u over
-                                                  0.6u/0.45u).
+                                                  about 5 uA, then an hv inverter on vddl (1u/0.45u over
+                                                  0.6u/0.45u) whose slow edge keeps 255 cmp lines from
+                                                  spiking vddl and vss.
 ls_up     vdd vddl vss in out                     cross-coupled shifter to vdd with a tapered output stage
                                                   for a 3 pF line.
 col_core  vdd vddl vss vss_quiet vbp vbpc pix     C1 = C2 = 2.0 pF and C3 = 4.0 pF, all of 0.5 pF units,

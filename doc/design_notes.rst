@@ -81,6 +81,17 @@ ls_down drew a crowbar pulse at every flip
    at tt, slow_cold and fast_hot. The longer gates load comp_cs's output a little more and add about
    4 codes of delay, which cancels in CDS.
 
+ls_down's output edge spiked vddl and vss at four times the rails
+   With the rails four times the floorplan's, rail_bounce read 10.2 mV against its 8 mV (crossing
+   tt_rails_x4 on commit 5513376). The largest deviations came within 1 ns of the aggregate's flip, 10.2 mV
+   on vddl and 8.0 mV on vss inside the counted windows, while vdd read 5.1 mV. ls_down's output PMOS
+   (3u/0.45u) raised the 255 cmp lines of the aggregate (1.8 pF with their counter inputs) in well under a
+   nanosecond, drawing the charge from vddl and returning it through the lines' capacitance to the
+   columns' vss. The PMOS is now 1u/0.45u. The same crossing read 6.45 mV and the code rows did not move
+   (0.07 and -0.35 LSB), and the ramp's kick at the aggregate flip fell from 0.57 to 0.34 mV
+   (``signoff sim runs/crossings.toml code --corner tt_rails_x4`` on commit 93a09d7). The slower edge adds a
+   few nanoseconds of delay to both crossings, which cancels in CDS.
+
 Bias of the columns decoupled to the ramp path's vdd
    bias_gen sits with the ramp path on that path's own rails, so vbp and vbpc are decoupled to the ramp
    path's vdd, while the tails and comp_cs loads that they bias sit on the columns' vdd. A bounce of the
