@@ -103,7 +103,7 @@ from -40 C to 105 C and moves by about one code with the process, the passives o
 80 mV row therefore uses most of its window hot with wcs capacitors, where the LSB is smallest and N_reset
 largest, which is fast_hot_wcs. N_reset sits at 43 to 76 codes in every code run, nearer the window's start
 than its end, so the reset window is hardest where N_reset is smallest, cold with bcs capacitors, which is
-slow_cold_bcs. The code runs lean the same way: the 80 mV row's N_reset is 53.3 codes at fast_hot_wcs and
+slow_cold_bcs. The code runs lean the same way: the 80 mV row's N_reset is 53.2 codes at fast_hot_wcs and
 43.2 at slow_cold_bcs.
 
 Running
@@ -115,8 +115,8 @@ every run of its list through ``signoff sim``, three at a time and each on one c
 in ``build/crossings/ID.log``. The script writes what signoff printed, figures and row verdicts, to
 ``runs/crossings.csv``, and the tables below are generated from that file into
 ``doc/crossings_results.rst``. ``python3 runs/crossings.py --only 'code.*'`` repeats some of the runs and
-keeps the others' records, and ``--table`` only rewrites the tables. The whole list took 9 minutes on
-three cores, 17 minutes of run time in all, and the code run at four times the rails another 5 minutes.
+keeps the others' records, and ``--table`` only rewrites the tables. The whole list of 41 runs, the code
+run at four times the rails among them, took 10 minutes on three cores.
 
 signoff ignores a corner parameter that a deck does not read (a hyst run at tt_rails_x4 ran as at tt), so the
 script records the tt_rails_x4 run as not run unless the whole-circuit netlist or its rails file defines
@@ -126,16 +126,16 @@ Results
 -------
 
 Every block met its rows at every crossing, and the whole circuit met all three code rows at all three of
-its crossings. The tightest figure is the 80 mV row at fast_hot_wcs, with 23.6 codes left in the signal
-window (its reset flip at code 53.3 and an LSB of 0.446 mV). The smallest N_reset of a counted row was
+its crossings. The tightest figure is the 80 mV row at fast_hot_wcs, with 23.7 codes left in the signal
+window (its reset flip at code 53.2 and an LSB of 0.446 mV). The smallest N_reset of a counted row was
 43.2 codes at slow_cold_bcs, 45.2 codes inside the counted reset window. The first row of a run reads
-higher, up to 75.6 codes at fast_hot_wcs, which still leaves 50.4 codes to the window's end.
+higher, up to 75.5 codes at fast_hot_wcs, which still leaves 50.5 codes to the window's end.
 
-At four times the rails (tt_rails_x4) the code rows hold (0.07 and -0.35 LSB), but the rail bounce reads
-10.2 mV, which misses the 8 mV of the project's row rail_bounce. That row budgets the bounce on the
-floorplan's rails, where it reads 2.7 mV at tt, and the bounce grows in proportion to the rails'
-resistance. The crossing shows that the code rows keep their margin when the rails are four times worse,
-which is what it is for. The miss is not mended, and it stands in ``signoff/pending`` with its figure.
+At four times the rails (tt_rails_x4) the code rows hold (0.07 and -0.35 LSB) and the rail bounce reads
+6.45 mV, inside the 8 mV of the project's row rail_bounce, which budgets it on the floorplan's rails. On
+commit 5513376 this crossing read 10.2 mV, from the sub-nanosecond edge of ls_down's output inverter on the
+aggregate's cmp lines. That inverter's PMOS is narrower now (doc/design_notes.rst, Rails, level shifter and
+bias).
 
 ramp_inl at slow_cold_bcs first read 0.016 mV, which signoff judged "not measured" because a figure that
 far below its limit looks as if it had lost its unit's prefix. The figure is in mV, so the ramp_inl bench
