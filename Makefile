@@ -5,7 +5,7 @@ BUILD := build
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
 COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
 
-.PHONY: all rtl bench layout layout-png test test-python test-rtl test-cosim test-mutants signoff crossings clean
+.PHONY: all rtl bench layout layout-png test test-python test-rtl test-cosim test-mutants signoff crossings flow clean
 
 all: rtl bench layout
 
@@ -70,6 +70,10 @@ signoff: all
 # doc/crossings_results.rst
 crossings: all
 	$(PYTHON) runs/crossings.py --jobs 3
+
+# the logic through the stock OpenROAD flow in build/flow, with the flow bench's figures
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,146 @@
+from pathlib import Path
+
+import pytest
+
+from meas import flow_report
+from meas.wave import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def text(name):
+    return flow_report.read_report(CASES / name)
+
+
+# worst slack over the corners
+@pytest.mark.parametrize(
+    "name, setup, setup_corner, hold, hold_corner",
+    [
+        ("corners_slow_setup.rpt", 6.0308, "slow", 0.0890, "fast"),
+        ("corners_fast_setup.rpt", 6.0308, "fast", 0.0890, "slow"),
+        ("corners_negative.rpt", -0.25, "slow", -0.042, "fast"),
+    ],
+)
+def test_worst_slack_is_the_lesser_corner(name, setup, setup_corner, hold, hold_corner):
+    slacks = flow_report.corner_slacks(text(name))
+    assert flow_report.worst_slack(slacks, "setup") == (pytest.approx(setup, abs=1e-9), setup_corner)
+    assert flow_report.worst_slack(slacks, "hold") == (pytest.approx(hold, abs=1e-9), hold_corner)
+
+
+def test_each_corner_keeps_its_own_slack():
+    slacks = flow_report.corner_slacks(text("corners_slow_setup.rpt"))
+    assert slacks["slow"] == {"setup": pytest.approx(6.0308), "hold": pytest.approx(0.5301)}
+    assert slacks["fast"] == {"setup": pytest.approx(7.1244), "hold": pytest.approx(0.0890)}
+
+
+@pytest.mark.parametrize("name", ["corners_no_fast.rpt", "corners_garbled.rpt"])
+def test_corner_report_missing_or_garbled_fails(name):
+    with pytest.raises(MeasurementError):
+        flow_report.corner_slacks(text(name))
+
+
+def test_corner_report_that_is_absent_fails():
+    with pytest.raises(MeasurementError):
+        flow_report.read_report(CASES / "corners_absent.rpt")
+
+
+# violations
+def markers(name):
+    return flow_report.drc_markers(text(name))
+
+
+def route(name):
+    return flow_report.read_metrics(CASES / name)
+
+
+def test_clean_route_with_density_markers_only_counts_nothing():
+    drc = markers("drc_density_only.lyrdb")
+    assert flow_report.violations(route("route_clean.json"), drc) == {"route_drc": 0, "antenna_nets": 0, "klayout_drc": 0}
+    assert flow_report.density_markers(drc) == 2
+
+
+def test_violations_are_counted_from_every_source():
+    drc = markers("drc_spacing.lyrdb")
+    counts = flow_report.violations(route("route_dirty.json"), drc)
+    assert counts == {"route_drc": 3, "antenna_nets": 2, "klayout_drc": 3}
+    assert sum(counts.values()) == 8
+    assert flow_report.density_markers(drc) == 1
+
+
+def test_density_rules_are_told_by_their_description():
+    drc = markers("drc_spacing.lyrdb")
+    assert drc["density"] == {"AFil.g/g1", "M2Fil.h/k"}
+    assert drc["rules"] == {"AFil.g/g1": 1, "M1.b": 3}
+
+
+def test_route_metrics_without_drc_errors_fail():
+    with pytest.raises(MeasurementError):
+        flow_report.violations(route("route_no_drc.json"), markers("drc_density_only.lyrdb"))
+
+
+@pytest.mark.parametrize("name", ["drc_garbled.lyrdb", "drc_unknown_rule.lyrdb"])
+def test_drc_report_garbled_or_with_an_unknown_rule_fails(name):
+    with pytest.raises(MeasurementError):
+        markers(name)
+
+
+def test_drc_report_that_is_not_a_report_database_fails():
+    with pytest.raises(MeasurementError):
+        flow_report.drc_markers("DRC not supported on this platform\n")
+
+
+# derate
+def test_derate_of_the_flows_sdc_is_five_percent():
+    assert flow_report.derate_pct(text("derate_flow.sdc")) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_derate_is_the_least_of_cells_and_nets_and_ignores_checks_and_instances():
+    assert flow_report.derate_pct(text("derate_split.sdc")) == pytest.approx(8.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["derate_late_only.sdc", "derate_swapped.sdc"])
+def test_derate_on_one_side_or_of_the_wrong_sense_reads_zero(name):
+    assert flow_report.derate_pct(text(name)) == 0.0
+
+
+def test_derate_without_a_factor_fails():
+    with pytest.raises(MeasurementError):
+        flow_report.derate_pct(text("derate_garbled.sdc"))
+
+
+# power
+def test_power_by_corner_and_group():
+    watts = flow_report.power(text("power_row.rpt"))
+    assert set(watts) == {"typ", "slow", "fast"}
+    assert watts["typ"]["total"] == pytest.approx(536.5118e-6)
+    assert watts["typ"]["counter"] == pytest.approx(207.7945e-6)
+    assert watts["fast"]["clock_tree"] == pytest.approx(159.1672e-6)
+
+
+@pytest.mark.parametrize(
+    "name", ["power_unannotated.rpt", "power_garbled.rpt", "power_groups_short.rpt", "power_no_annotation.rpt"]
+)
+def test_power_report_incomplete_or_garbled_fails(name):
+    with pytest.raises(MeasurementError):
+        flow_report.power(text(name))
+
+
+# placed logic
+def test_design_size_leaves_fill_out():
+    size = flow_report.design_size(flow_report.read_metrics(CASES / "final_metrics.json"))
+    assert size == {"area_um2": pytest.approx(8750.85), "cells": 597, "core_area_um2": pytest.approx(17781.1)}
+
+
+def test_design_size_without_area_fails():
+    with pytest.raises(MeasurementError):
+        flow_report.design_size({"finish__design__instance__count__stdcell": 597})
+
+
+def test_electrical_violations_by_kind():
+    counts = flow_report.electrical_violations(flow_report.read_metrics(CASES / "final_metrics.json"))
+    assert counts == {"max_slew": 0, "max_cap": 0, "max_fanout": 1}
+
+
+def test_electrical_violations_missing_fail():
+    with pytest.raises(MeasurementError):
+        flow_report.electrical_violations({"finish__timing__drv__max_slew": 0, "finish__timing__drv__max_cap": 0})
