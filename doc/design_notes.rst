@@ -311,3 +311,53 @@ Column FPN on the extracted core
    below it. The fixed seeds fall on the devices in netlist order, which differs between the two netlists,
    and we take that as the likely cause without having checked it further. The row keeps its margin
    (0.5 LSB).
+
+Logic in the stock OpenROAD flow
+--------------------------------
+
+The flow bench (``flow/run.py``, also ``make flow``) puts hosramp_ctrl with its 1024-code window through
+the stock OpenROAD flow on ihp-sg13g2 at 100 MHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty, a 5 % derate and the KLayout DRC of the final GDS. Unless a note says otherwise, the figures
+below are from that flow with the settings of commit 3b27a19 and one setting changed, as the note states.
+
+Counter boundary lost in synthesis
+   Yosys stopped with ``No such module: hosramp_counter``. The slang front end names each elaborated
+   instance's module after its parent, so the counter is ``hosramp_counter$hosramp_ctrl.counter``, and
+   SYNTH_KEEP_MODULES now gives that name. The boundary is kept because the counter is repeated in every
+   column while the sequencer is shared, and it lets the power script sum the counter's cells apart.
+
+ABC mapped without a clock target
+   The synthesis log read "Setting clock period to 0". The platform takes ABC's period from a line
+   ``set clk_period`` or a literal ``-period`` in the SDC, and our SDC held the period in a variable of
+   another name. It is now ``clk_period``.
+
+Clock root drove 16 buffers
+   With CTS_BUF_DISTANCE = 100 the root buffer (sg13g2_buf_4) drove all 16 leaf buffers, against the
+   Liberty fanout limit of 8, and the final report listed it as a max fanout violation. The registers span
+   only about 100 um by 110 um, so no H-tree branch ever reached the buffer distance and no buffer was put
+   between the root and the leaves. At 20 um the tree had 31 buffers and drew 310 uW at typical, and at
+   50 um it has 21 buffers and 224 uW, with no fanout violation. We use 50 um.
+
+Hold repair added 75 buffers
+   Clock tree synthesis inserted 75 hold buffers at the fast corner (with CTS_BUF_DISTANCE = 20 at the
+   time), because the 0.2 ns clock uncertainty applied to hold as well and the flow adds its 0.1 ns hold
+   margin, so short register-to-register paths such as start_sync to the sequencer's busy flag needed
+   delay. The SDC now sets 0.2 ns for setup
+   and 0.05 ns for hold, and 4 hold buffers are inserted. start, range_sel and cmp are asynchronous and
+   meet two-flop synchronisers, so their hold paths are false paths. rst_n keeps its removal check.
+
+Corner report stopped the final stage
+   ``report_worst_slack -corner`` ended the final report with STA-0562, because this OpenROAD has no
+   corner option on that command. ``flow/corners.tcl`` reads ``sta::worst_slack_scene`` for each corner
+   instead. An OpenROAD session of our own on the final database, with the flow's SDC and SPEF (not kept
+   in the tree), gave the same four slacks, and between 0.007 and 0.11 ns more slack once the derate was
+   removed, so the derate is applied.
+
+Density rules on the bare block
+   The kit's minimal DRC deck found 15 markers on the final GDS, all of them rules on layer density
+   (global Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 density, and the 800 um window
+   coverage of Activ and Metal1 to Metal5). The stock metal fill (USE_FILL = 1) cleared only TopMetal1
+   and TopMetal2, and the kit's fill script fills only inside a seal ring, so it added no shape. Density is
+   a property of the chip after its fill, so the bench counts these markers apart as
+   ``flow.density_markers`` (15) and leaves them out of ``flow.violations``. Every other rule of the deck
+   has no marker.

@@ -36,7 +36,7 @@ export CTS_BUF_DISTANCE = 50
 export MAKE_TRACKS = $(HOSRAMP_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(HOSRAMP_ROOT)/flow/fastroute.tcl
 
-# no decap, which breaks routing when placed before detailed route
+# filler cells only, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # per-corner slack for the flow bench
