@@ -17,6 +17,7 @@ from meas.wave import MeasurementError  # noqa: E402
 CORES = 2
 TIMEOUT_S = 1800
 SIGNAL_CODE = 512
+WINDOW = 1024
 
 
 def run(command, log, **options):
@@ -60,6 +61,19 @@ def main():
     if f"power_tb: one row, code {SIGNAL_CODE}" not in (power_dir / "vvp.log").read_text():
         raise MeasurementError(f"the routed netlist's row did not read code {SIGNAL_CODE}, see {power_dir / 'vvp.log'}")
 
+    # the RTL's testbench on the routed netlist, renamed under a wrapper with the RTL's parameter
+    routed_dir = work / "routed"
+    routed_dir.mkdir()
+    netlist = (results / "6_final.v").read_text()
+    if netlist.count("module hosramp_ctrl (") != 1:
+        raise MeasurementError("6_final.v does not hold exactly one module hosramp_ctrl")
+    (routed_dir / "routed.v").write_text(netlist.replace("module hosramp_ctrl (", "module hosramp_ctrl_routed ("))
+    run(["iverilog", "-g2012", "-s", "tb_hosramp", f"-Ptb_hosramp.SIGNAL_CODES={WINDOW}", f"-I{ROOT / 'meas'}",
+         "-o", "tb.vvp", str(ROOT / "flow" / "routed_ctrl.sv"), "routed.v", str(cells),
+         str(ROOT / "tests" / "rtl" / "tb_hosramp.sv")], routed_dir / "iverilog.log", cwd=routed_dir)
+    run(["vvp", "-n", "tb.vvp"], routed_dir / "vvp.log", cwd=routed_dir)
+    cases_passed, cases_failed = flow_report.bench_cases((routed_dir / "vvp.log").read_text())
+
     power_report = power_dir / "power.rpt"
     environment = dict(os.environ, HOSRAMP_RESULTS=str(results), HOSRAMP_VCD=str(power_dir / "power.vcd"),
                        HOSRAMP_POWER_REPORT=str(power_report))
@@ -93,11 +107,14 @@ def main():
     print(f"density_markers = {flow_report.density_markers(drc)}")
     print(f"electrical_violations = {sum(electrical.values())}")
     print(f"derate_pct = {derate:.2f}")
+    print(f"netlist_cases_passed = {cases_passed}")
+    print(f"netlist_cases_failed = {cases_failed}")
     print(f"area_um2 = {size['area_um2']:.1f}")
     print(f"cells = {size['cells']}")
     print(f"core_area_um2 = {size['core_area_um2']:.1f}")
     print(f"power_uw = {watts['typ']['total'] * 1e6:.1f}")
     print(f"counter_power_uw = {watts['typ']['counter'] * 1e6:.1f}")
+    print(f"cmp_sync_power_uw = {watts['typ']['cmp_sync'] * 1e6:.1f}")
     print(f"clock_tree_power_uw = {watts['typ']['clock_tree'] * 1e6:.1f}")
     print(f"power_fast_uw = {watts['fast']['total'] * 1e6:.1f}")
     print(f"counter_power_fast_uw = {watts['fast']['counter'] * 1e6:.1f}")

@@ -186,14 +186,15 @@ def derate_pct(sdc_text):
 
 
 # power from one simulated row
+POWER_GROUPS = ("counter", "cmp_sync", "clock_tree", "rest")
 POWER_LINE = re.compile(
-    rf"corner (\S+) total_w ({NUMBER}) counter_w ({NUMBER}) clock_tree_w ({NUMBER}) rest_w ({NUMBER})$"
+    rf"corner (\S+) total_w ({NUMBER})" + "".join(rf" {group}_w ({NUMBER})" for group in POWER_GROUPS) + "$"
 )
 
 
 def power(text):
-    """Power by corner in watts (total, counter, clock_tree, rest) from the power script's report,
-    which also holds OpenSTA's activity annotation. Every pin must have its activity from the VCD."""
+    """Power by corner in watts (total and each of POWER_GROUPS) from the power script's report, which
+    also holds OpenSTA's activity annotation. Every pin must have its activity from the VCD."""
     corners = {}
     annotated = unannotated = None
     for number, line in enumerate(text.splitlines(), start=1):
@@ -206,10 +207,10 @@ def power(text):
             name = match.group(1)
             if name in corners:
                 raise MeasurementError(f"line {number}: corner {name} repeated")
-            values = dict(zip(("total", "counter", "clock_tree", "rest"), map(float, match.groups()[1:])))
+            values = dict(zip(("total",) + POWER_GROUPS, map(float, match.groups()[1:])))
             if min(values.values()) < 0.0:
                 raise MeasurementError(f"line {number}: negative power")
-            parts = values["counter"] + values["clock_tree"] + values["rest"]
+            parts = sum(values[group] for group in POWER_GROUPS)
             if abs(parts - values["total"]) > 1e-3 * values["total"]:
                 raise MeasurementError(f"line {number}: groups add to {parts:.4e} W, total {values['total']:.4e} W")
             corners[name] = values
@@ -229,6 +230,37 @@ def power(text):
     if not corners:
         raise MeasurementError("no power in the power report")
     return corners
+
+
+# the project's testbench on the routed netlist
+DONE_LINE = re.compile(r"DONE (\d+) passed, (\d+) failed$")
+RESULT_LINE = re.compile(r"RESULT (\S+) (pass|fail)\b")
+
+
+def bench_cases(text):
+    """Passed and failed cases of tb_hosramp's output. The closing line's counts must agree with the
+    cases reported, and a bench that reports an unknown or a time-out, or never closes, fails."""
+    verdicts = {}
+    closing = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(("UNKNOWN", "TIMEOUT")):
+            raise MeasurementError(f"bench: {line}")
+        match = RESULT_LINE.match(line)
+        if match:
+            if match.group(1) in verdicts:
+                raise MeasurementError(f"bench: case {match.group(1)} reported twice")
+            verdicts[match.group(1)] = match.group(2) == "pass"
+        match = DONE_LINE.match(line)
+        if match:
+            closing = int(match.group(1)), int(match.group(2))
+    if closing is None:
+        raise MeasurementError("bench did not finish")
+    passed = sum(verdicts.values())
+    failed = len(verdicts) - passed
+    if closing != (passed, failed) or not verdicts:
+        raise MeasurementError(f"bench closed with {closing[0]} passed, {closing[1]} failed, and reported {passed} and {failed}")
+    return passed, failed
 
 
 # placed logic

@@ -112,9 +112,10 @@ def test_derate_without_a_factor_fails():
 def test_power_by_corner_and_group():
     watts = flow_report.power(text("power_row.rpt"))
     assert set(watts) == {"typ", "slow", "fast"}
-    assert watts["typ"]["total"] == pytest.approx(536.5118e-6)
-    assert watts["typ"]["counter"] == pytest.approx(207.7945e-6)
-    assert watts["fast"]["clock_tree"] == pytest.approx(159.1672e-6)
+    assert watts["typ"]["total"] == pytest.approx(633.2685e-6)
+    assert watts["typ"]["counter"] == pytest.approx(207.4269e-6)
+    assert watts["typ"]["cmp_sync"] == pytest.approx(17.12337e-6)
+    assert watts["fast"]["clock_tree"] == pytest.approx(279.3887e-6)
 
 
 @pytest.mark.parametrize(
@@ -123,6 +124,18 @@ def test_power_by_corner_and_group():
 def test_power_report_incomplete_or_garbled_fails(name):
     with pytest.raises(MeasurementError):
         flow_report.power(text(name))
+
+
+# testbench on the routed netlist
+@pytest.mark.parametrize("name, passed, failed", [("bench_routed.txt", 4, 0), ("bench_one_fail.txt", 2, 1)])
+def test_bench_cases_are_counted(name, passed, failed):
+    assert flow_report.bench_cases(text(name)) == (passed, failed)
+
+
+@pytest.mark.parametrize("name", ["bench_unfinished.txt", "bench_miscounted.txt", "bench_unknown.txt"])
+def test_bench_unfinished_miscounted_or_unknown_fails(name):
+    with pytest.raises(MeasurementError):
+        flow_report.bench_cases(text(name))
 
 
 # placed logic
