@@ -317,8 +317,9 @@ Logic in the stock OpenROAD flow
 
 The flow bench (``flow/run.py``, also ``make flow``) puts hosramp_ctrl with its 1024-code window through
 the stock OpenROAD flow on ihp-sg13g2 at 100 MHz, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-Liberty, a 5 % derate and the KLayout DRC of the final GDS. Unless a note says otherwise, the figures
-below are from that flow with the settings of commit 3b27a19 and one setting changed, as the note states.
+Liberty, a 5 % derate and the KLayout DRC of the final GDS. It then runs the logic's Icarus testbench on
+the routed netlist and takes the power from one simulated row. The figures below are from that flow with
+the settings of commit 3b27a19 and, where a note says so, one setting changed.
 
 Counter boundary lost in synthesis
    Yosys stopped with ``No such module: hosramp_counter``. The slang front end names each elaborated
