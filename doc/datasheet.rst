@@ -179,13 +179,21 @@ A row over samples gives the sigma of 30 fixed-seed mismatch runs (column_fpn) o
 Power
 -----
 
-=================================== ========= ========================================================
-part                                power     source
-=================================== ========= ========================================================
-col_core, comparator and ls_down    20.4 uW   column_power, tt, col_core extracted
-ramp path and bias, a 256th share   6.7 uW    shared_power_per_column, tt, schematic
-counter at 100 MHz                            flow
-=================================== ========= ========================================================
+=================================== ========== ==========================================================
+part                                power      source
+=================================== ========== ==========================================================
+col_core, comparator and ls_down    20.4 uW    column_power at tt, col_core extracted
+ramp path and bias, a 256th share   6.7 uW     shared_power_per_column at tt, schematic
+counter and cmp synchroniser        224.5 uW   flow bench, routed logic at 100 MHz, typical Liberty
+=================================== ========== ==========================================================
+
+The counter dominates. Its figure is OpenROAD's power report on the routed logic with the flow's
+parasitics, at the typical library (1.2 V, 25 C), with the switching activity of one converted row at
+code 512 from a zero-delay simulation of the routed netlist. It is 207.4 uW for the counter and 17.1 uW
+for the three flops of the cmp synchroniser, and 273 uW at the fast library (1.32 V, -40 C). The clock tree
+of the flow's single column (224.1 uW) and the sequencer (184.6 uW) are not in the column's share. An array
+of 256 columns therefore draws about 57 mW from vddl in its counters, about 48 mA, which returns on
+vss_logic. A zero-delay simulation leaves glitch power out.
 
 Layout
 ------
