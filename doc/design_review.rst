@@ -100,8 +100,8 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - the Icarus range test checks rng only after a whole row with range_sel held, so logic that copies range_sel to rng every cycle passes
      - high
      - change range_sel in mid-row, check that rng changes only at the next row's start, and check rng_l in the cosimulation smoke test
-     - the Icarus test with a mutant
-     - open: goes with the logic's self-checking bench, which is not built yet (signoff/pending)
+     - Icarus case range_mid_row (range_sel moved in three rows back to back); mutant range_every_cycle in ``make test-rtl-mutants``; rng_l in the cosimulation smoke test, with range_sel falling in mid-row
+     - met: the case passes at both window lengths, the mutant is caught, and rng_l holds through the row (the mutant made it fall once in a scratch copy)
    * - R13
      - code error is taken against the same recorded ramp, so a 0.5 V bench that ran the 1.0 V range still reads near 0
      - medium
@@ -137,19 +137,37 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - medium
      - rails from the drawn floorplan: 24 um pitch, TopMetal2 straps of 20 um (vdd, vss) and 10 um (vddl, vss_quiet), 0.845 and 1.69 ohm; a crossing at four times them
      - code at every corner on these rails; code at tt with rail_scale = 4 in ``make crossings``
-     - met on the floorplan's rails; at four times them the code rows hold (0.07 and -0.35 LSB) and the bounce reads 10.2 mV, over its 8 mV budget, listed in signoff/pending (doc/crossings.rst)
+     - met on the floorplan's rails; at four times them the code rows hold (0.07 and -0.35 LSB) and, since R21, the bounce reads 6.45 mV (``make crossings`` on 1681993)
    * - R19
      - 256 counters draw about 10 mA from vddl, four times the comparators' flip current, if they return on the columns' vss
      - medium
      - the logic returns on its own ground, joined to vss at the pad
      - the whole-circuit benches, whose logic cells sit on their own ground and vddl
-     - met in the benches; the datasheet, not written yet, must state the ground split
+     - met in the benches and stated in the datasheet. The flow's power report puts the counter and its synchroniser at 224.5 uW a column, about 48 mA for 256 columns, so the split matters more than the plan's 10 mA suggested
    * - R20
      - a 10 uA peak limit on ls_down's first stage holds at tt only
      - low
      - the rail bounce is budgeted instead (8 mV at every corner)
      - code at every corner (row rail_bounce); the crossings
-     - met (1.7 to 3.6 mV at the corners, at most 3.7 mV at the crossings on the floorplan's rails)
+     - met (1.7 to 3.6 mV at the corners on c009c0d; at most 2.3 mV at the crossings on the floorplan's rails since R21)
+   * - R21
+     - ls_down's output PMOS (3u/0.45u) raised the aggregate's 255 cmp lines in under a nanosecond; at four times the rails vddl read 10.2 mV and vss 8.0 mV inside the counted windows, over the 8 mV budget
+     - low
+     - output PMOS 1u/0.45u; the slower edge delays both crossings alike, which cancels in CDS
+     - code at tt_rails_x4 in ``make crossings``; rail_bounce at every corner
+     - met: 6.45 mV at four times the rails, code rows unchanged (0.07 and -0.35 LSB), ramp kick 0.57 to 0.34 mV (``make crossings`` on 1681993)
+   * - R22
+     - rst_n reaches every register with no synchroniser, so a release near a clock edge can leave the sequencer and counters in different states
+     - medium
+     - rst_n must be released synchronously with clk, as the datasheet states; the flow times its recovery and removal as an input arriving 0 to 2 ns after the clock edge
+     - flow bench (recovery and removal among the setup and hold paths at both corners)
+     - met in the flow (setup slack 5.96 ns, hold 0.103 ns); the release is the integrator's to synchronise
+   * - R23
+     - the bare logic block fails the kit's DRC deck on 15 layer-density rules (global and 800 um windows), which the stock metal fill does not clear and the kit's fill script does not fill without a seal ring
+     - low
+     - none in the block: density is a rule of the filled chip. The flow bench prints the markers as flow.density_markers and leaves them out of flow.violations, which counts the routing DRC, antenna and every other rule of the deck
+     - flow bench
+     - 15 density markers left to the chip's fill; every other rule clean
 
 One claim of the first plan was wrong but harmless. The tail of comp_pre keeps its headroom at the end of a
 dark ramp, because the pair's common source follows the lower gate (INN).
