@@ -45,7 +45,7 @@ vss_logic  ground    the logic's own ground, joined to vss only at the pad
 iref       input     2 uA reference current, sunk into bias_gen
 pix[255:0] input     pixel column lines, one a column (source follower output with its current sink)
 clk        input     100 MHz conversion clock, 1.2 V
-rst_n      input     asynchronous reset, active low
+rst_n      input     reset, active low; it acts at once, and must be released synchronously with clk
 start      input     starts a row while high at the end of the previous one (synchronised)
 range_sel  input     0 selects the 0.5 V range, 1 the 1.0 V range, taken at the start of each row
 tx_win     output    high while the pixel array may transfer the photo charge (cycles 428 to 627)
@@ -68,6 +68,11 @@ ramp      the ramp line from ramp_buf
 az, azb   auto-zero switch controls from ls_up, at 3.3 V
 cmp       comparator output at vddl levels, high once the ramp has crossed
 ========= =================================================================================
+
+The logic's inputs and outputs are timed against clk with 0 to 2 ns of external delay on each side
+(a fifth of the period). start and range_sel may change at any time, because each passes through a
+two-flop synchroniser. rst_n has none, so its release must come from the chip's reset synchroniser in that
+window. The outputs change within the cycle after a clock edge and are read on the next one.
 
 Supplies and grounds
 --------------------
