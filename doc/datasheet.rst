@@ -72,7 +72,7 @@ cmp       comparator output at vddl levels, high once the ramp has crossed
 The logic's inputs and outputs are timed against clk with 0 to 2 ns of external delay on each side
 (a fifth of the period). start and range_sel may change at any time, because each passes through a
 two-flop synchroniser. rst_n has none, so its release must come from the chip's reset synchroniser in that
-window. The outputs change within the cycle after a clock edge and are read on the next one.
+window. The outputs settle within 8 ns of the clock edge that launches them.
 
 Supplies and grounds
 --------------------
