@@ -22,7 +22,9 @@ signed CDS code per row, clamped at 1023.
         +-----------------------------------------------------------------------------------------------------+
 ```
 
-The design is described in [doc/architecture.rst](doc/architecture.rst), the review of the plan and of the
+To integrate the column, start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst): pins, row
+timing, operating conditions, the electrical characteristics at each corner, power and layout. The design is
+described in [doc/architecture.rst](doc/architecture.rst), the review of the plan and of the
 first cut in [doc/design_review.rst](doc/design_review.rst), the failures met while designing in
 [doc/design_notes.rst](doc/design_notes.rst), and the runs at the corner crossings in
 [doc/crossings.rst](doc/crossings.rst).
@@ -119,19 +121,23 @@ rail_bounce budgets for the floorplan's rails, and that miss is listed there too
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
 | `rtl/` | sequencer, counter, their top and the d_cosim wrapper (SystemVerilog) |
+| `model/` | the real-number SystemVerilog column model around the RTL, and its testbenches |
+| `flow/` | the logic's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches, the bench pixel, the logic interface and the aggregate column's generator |
 | `meas/` | Python measurement code that the benches run as post scripts |
 | `tests/` | Python tests of the measurement code, the Icarus tests of the logic and a cosimulation smoke test |
 | `layout/` | the script that draws col_core with the kit's PCells, and the one that renders its picture |
 | `runs/` | configurations and scripts of the runs outside CI (crossings, linear range, bias settling) and their records |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
+| `doc/` | datasheet, design description, review, notes, crossings, plots and the datasheet's table generator |
 
 ## Building and testing
 
 The tools are those of the machine: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, Python 3
-with NumPy and pytest, KLayout's Python module in `$PYTHON_EXE`, GNU make, and the IHP SG13G2 kit under
-`PDK_ROOT`. `make all` builds the two d_cosim images of the logic (`build/rtl/hosramp_w1024.vvp` and
-`hosramp_w256.vvp`), draws col_core (`build/gds/col_core.gds`) with the kit's PCells, extracts it with
+with NumPy and pytest, KLayout's Python module in `$PYTHON_EXE`, GNU make, the IHP SG13G2 kit under
+`PDK_ROOT`, and OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD, Yosys and KLayout on the PATH.
+`make all` builds the two d_cosim images of the logic (`build/rtl/hosramp_w1024.vvp` and
+`hosramp_w256.vvp`) and the Icarus images of the column model, draws col_core (`build/gds/col_core.gds`) with the kit's PCells, extracts it with
 `signoff extract` and widens the extracted netlist into the aggregate column of the whole-circuit benches.
 The test command is
 
@@ -139,8 +145,11 @@ The test command is
 
 which runs the measurement tests (pytest), the mutants of the measurement code's guards
 (`tests/mutants/`, each of which must make pytest fail), the Icarus tests of the logic
-(`tests/rtl/run_rtl.py`, closing on `N passed, M failed`) and a one-row cosimulation smoke test of the logic
-in ngspice.
+(`tests/rtl/run_rtl.py`, closing on `N passed, M failed`), the mutants of the RTL that those tests must
+catch (`tests/rtl/mutants/`) and a one-row cosimulation smoke test of the logic in ngspice. The logic's
+self-checking bench around the column model and its reset test run as the `logic` bench of
+`signoff/hosramp.toml` (`make logic-bench` runs them alone), and the stock OpenROAD flow as its `flow`
+bench (`make flow`).
 
 Runs too long for CI are make targets, and their records are committed:
 
