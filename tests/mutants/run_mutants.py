@@ -10,6 +10,10 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from mutation import apply_patch, run_all  # noqa: E402
+
 MUTANTS = ROOT / "tests" / "mutants"
 CAUGHT_BY = re.compile(r"^Caught by: (\S+::\S+)$", re.M)
 
@@ -37,10 +41,9 @@ def check(patch):
         clean = pytest(folder, nodes)
         if clean.returncode != 0:
             return f"its tests do not pass on the clean copy\n{clean.stdout}{clean.stderr}"
-        applied = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-i", str(patch)],
-                                 cwd=folder, capture_output=True, text=True)
-        if applied.returncode != 0:
-            return f"patch does not apply\n{applied.stdout}{applied.stderr}"
+        failed = apply_patch(folder, patch)
+        if failed:
+            return failed
         mutated = pytest(folder, nodes)
         # exit code 1 is failed tests; anything else (no test, collection error) is no catch
         if mutated.returncode != 1:
@@ -49,24 +52,7 @@ def check(patch):
 
 
 def main():
-    if shutil.which("patch") is None:
-        print("patch not found")
-        print("0 passed, 1 failed")
-        return 1
-    patches = sorted(MUTANTS.glob("*.patch"))
-    if not patches:
-        print(f"no mutants in {MUTANTS}")
-        print("0 passed, 1 failed")
-        return 1
-    missed = 0
-    for patch in patches:
-        reason = check(patch)
-        print(f"{patch.stem:24s} {'caught' if reason is None else 'MISSED'}")
-        if reason is not None:
-            missed += 1
-            print(reason)
-    print(f"mutants: {len(patches) - missed} passed, {missed} failed")
-    return 1 if missed else 0
+    return run_all(MUTANTS, check, "mutants", ("patch",))
 
 
 if __name__ == "__main__":

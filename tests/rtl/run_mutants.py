@@ -5,11 +5,14 @@ import importlib.util
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from mutation import apply_patch, run_all  # noqa: E402
+
 MUTANTS = ROOT / "tests" / "rtl" / "mutants"
 CAUGHT_BY = re.compile(r"^Caught by: (\S+)$", re.M)
 
@@ -61,10 +64,9 @@ def check(patch):
         if problems or not all(clean.values()):
             return f"its cases do not pass on the clean copy: {clean} {problems}"
 
-        applied = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-i", str(patch)],
-                                 cwd=folder, capture_output=True, text=True)
-        if applied.returncode != 0:
-            return f"patch does not apply\n{applied.stdout}{applied.stderr}"
+        failed = apply_patch(folder, patch)
+        if failed:
+            return failed
 
         # a bench that stops or loses a case is no catch
         mutated, problems = verdicts(runner, cases)
@@ -77,25 +79,7 @@ def check(patch):
 
 
 def main():
-    missing = [tool for tool in ("patch", "iverilog", "vvp") if shutil.which(tool) is None]
-    if missing:
-        print(f"{' '.join(missing)} not found")
-        print("0 passed, 1 failed")
-        return 1
-    patches = sorted(MUTANTS.glob("*.patch"))
-    if not patches:
-        print(f"no mutants in {MUTANTS}")
-        print("0 passed, 1 failed")
-        return 1
-    missed = 0
-    for patch in patches:
-        reason = check(patch)
-        print(f"{patch.stem:24s} {'caught' if reason is None else 'MISSED'}")
-        if reason is not None:
-            missed += 1
-            print(reason)
-    print(f"rtl mutants: {len(patches) - missed} passed, {missed} failed")
-    return 1 if missed else 0
+    return run_all(MUTANTS, check, "rtl mutants", ("patch", "iverilog", "vvp"))
 
 
 if __name__ == "__main__":
