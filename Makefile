@@ -90,10 +90,19 @@ clean:
 
 # Linear input range of both ranges at every corner, outside CI: six whole-circuit runs with the
 # product's 1024-code window (about 20 CPU minutes each, three at a time). Writes runs/linear_range.md.
-.PHONY: linear-range bias-settle
+.PHONY: linear-range bias-settle model-sweeps plots
 linear-range: all
 	$(PYTHON) runs/linear_range.py --jobs 3
 
 # Settling of the bias and the ramp current after power-up, at every corner, outside CI.
 bias-settle:
 	signoff sim runs/long.toml bias_settle -j 3
+
+# Column model outside CI: tt block runs, the core at 30 seeds, DNL and INL of both ranges at four
+# swings a code and a 256-column FPN map, three processes at a time. Writes runs/model_*.
+model-sweeps: all
+	$(PYTHON) runs/model_sweeps.py --jobs 3
+
+# figures of the model's sweeps, from the records in runs/
+plots:
+	$(PYTHON) runs/model_plots.py

@@ -17,7 +17,7 @@ module hosramp_ramp (
   localparam int LEAD_CODES = 40;
   localparam int MAX_POINTS = 1025;
 
-  real time_step, ramp_start, slope_full, slope_half, lag, hold_step;
+  real time_step, ramp_start, slope_full, slope_half, lag, hold_step, coupling;
   int inl_step, inl_points;
   real inl_full[MAX_POINTS], inl_half[MAX_POINTS];
 
@@ -28,6 +28,7 @@ module hosramp_ramp (
     slope_half = param("ramp_slope_half");
     lag = param("ramp_lag");
     hold_step = param("ramp_hold_step");
+    coupling = param("ramp_coupling");
     inl_step = int'(param("ramp_inl_step"));
     inl_points = int'(param("ramp_inl_points"));
     if (time_step <= 0 || time_step > 2.5e-9) $fatal(1, "model: time_step %g s out of range", time_step);
@@ -76,7 +77,10 @@ module hosramp_ramp (
       slope = 0.0;
       if (ramp_rst) charge = 0.0;
       else if (ramp_en) begin
-        if (!enabled) full = rng;
+        if (!enabled) begin
+          full = rng;
+          charge -= coupling * (line - charge);
+        end
         slope = full ? slope_full : slope_half;
       end else if (enabled) charge += hold_step;
       enabled = ramp_en && !ramp_rst;

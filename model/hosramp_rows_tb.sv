@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
-// Rows of the column model from a list (+rows=PATH, one "range reset_level signal_level" a row,
-// range 1 for the 1.0 V range, levels in V at the pixel line). Rows run back to back, and each
-// result is printed as "row N range R reset V signal V code C".
+// Rows of the column model from a list (+rows=PATH, one "range az_level reset_level signal_level" a
+// row, range 1 for the 1.0 V range, levels in V at the pixel line). The pixel sits at az_level until
+// az falls, at reset_level until the transfer, then at signal_level. Rows run back to back, and each
+// result is printed as "row N range R az V reset V signal V code C".
 module hosramp_rows_tb;
 
   parameter int SIGNAL_CODES = 1024;
@@ -42,13 +43,13 @@ module hosramp_rows_tb;
 
   // row list
   int ranges[MAX_ROWS];
-  real resets[MAX_ROWS], signals[MAX_ROWS];
+  real az_levels[MAX_ROWS], resets[MAX_ROWS], signals[MAX_ROWS];
   int rows;
 
   initial begin
     string path, line, extra;
     int handle, fields, number, range_value;
-    real reset_level, signal_level;
+    real az_level, reset_level, signal_level;
 
     if (!$value$plusargs("rows=%s", path)) $fatal(1, "rows: no +rows=PATH given");
     handle = $fopen(path, "r");
@@ -58,12 +59,13 @@ module hosramp_rows_tb;
     while ($fgets(line, handle)) begin
       number++;
       extra = "";
-      fields = $sscanf(line, "%d %f %f %s", range_value, reset_level, signal_level, extra);
+      fields = $sscanf(line, "%d %f %f %f %s", range_value, az_level, reset_level, signal_level, extra);
       if (fields == 0 || (fields < 0 && extra == "")) continue;
-      if (fields != 3 || (range_value != 0 && range_value != 1))
+      if (fields != 4 || (range_value != 0 && range_value != 1))
         $fatal(1, "rows: %s:%0d: unparsed line '%s'", path, number, line);
       if (rows == MAX_ROWS) $fatal(1, "rows: more than %0d rows", MAX_ROWS);
       ranges[rows] = range_value;
+      az_levels[rows] = az_level;
       resets[rows] = reset_level;
       signals[rows] = signal_level;
       rows++;
@@ -79,22 +81,25 @@ module hosramp_rows_tb;
     #0;
     row = 0;
     range_sel = ranges[0][0];
-    v_pix = resets[0];
+    v_pix = az_levels[0];
     #40 rst_n = 1'b1;
     #20 start = 1'b1;
 
     while (row < rows) begin
+      @(negedge az);
+      v_pix = resets[row];
       @(posedge tx_win);
       repeat (TRANSFER_CYCLES) @(posedge clk);
       v_pix = signals[row];
       @(posedge valid);
       #1;
-      $display("row %0d range %0d reset %.6f signal %.6f code %0d", row, rng, resets[row], signals[row], code);
+      $display("row %0d range %0d az %.6f reset %.6f signal %.6f code %0d", row, rng, az_levels[row], resets[row],
+               signals[row], code);
       if (rng !== ranges[row][0]) $fatal(1, "rows: row %0d ran range %b, listed %0d", row, rng, ranges[row]);
       row++;
       if (row < rows) begin
         range_sel = ranges[row][0];
-        v_pix = resets[row];
+        v_pix = az_levels[row];
       end
     end
     $finish;
