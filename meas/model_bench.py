@@ -106,10 +106,17 @@ class Compared:
     swing: float
     transistor: int
     model: int
+    transistor_codes: float = 0.0
+    model_codes: float = 0.0
 
     @property
     def error(self):
         return self.model - self.transistor
+
+    @property
+    def flip_error(self):
+        """Model less transistors in codes between the two flips, before the counter's quantization."""
+        return self.model_codes - self.transistor_codes
 
 
 def worst_error(rows):
@@ -119,24 +126,32 @@ def worst_error(rows):
     return max(rows, key=lambda row: abs(row.error))
 
 
-MODEL_ROW = re.compile(r"^row (\d+) range ([01]) az (\S+) reset (\S+) signal (\S+) code (-?\d+)$")
+MODEL_ROW = re.compile(r"^row (\d+) range ([01]) az (\S+) reset (\S+) signal (\S+) code (-?\d+) "
+                       r"flips (-?\d+\.\d+|none) (-?\d+\.\d+|none)$")
 
 
-def model_codes(text, count):
-    """Codes printed by the model's row testbench, which must list count rows in order."""
-    codes = []
+def model_rows(text, count):
+    """Code and flips (None where there was no flip) of each row that the model's row testbench
+    printed; it must list count rows in order."""
+    rows = []
     for line in text.splitlines():
         if not line.startswith("row "):
             continue
         match = MODEL_ROW.match(line.strip())
         if not match:
             raise MeasurementError(f"model: unparsed row line {line!r}")
-        if int(match.group(1)) != len(codes):
+        if int(match.group(1)) != len(rows):
             raise MeasurementError(f"model: row {match.group(1)} out of order")
-        codes.append(int(match.group(6)))
-    if len(codes) != count:
-        raise MeasurementError(f"model: {len(codes)} rows printed, {count} expected")
-    return codes
+        flips = [None if field == "none" else float(field) for field in match.group(7, 8)]
+        rows.append((int(match.group(6)), *flips))
+    if len(rows) != count:
+        raise MeasurementError(f"model: {len(rows)} rows printed, {count} expected")
+    return rows
+
+
+def model_codes(text, count):
+    """Codes printed by the model's row testbench."""
+    return [row[0] for row in model_rows(text, count)]
 
 
 def pixel_levels(folder, header, netlist, swing):
@@ -196,7 +211,8 @@ def build_model(folder, top, sources):
 
 
 def run_model(image, params, rows, folder):
-    """Codes of the column model for rows of (range, az level, reset level, signal level), back to back."""
+    """Code and flips of the column model for rows of (range, az level, reset level, signal level), back to
+    back."""
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "rows.txt"
     listing.write_text("".join(f"{full} {az:.9f} {reset:.9f} {signal:.9f}\n" for full, az, reset, signal in rows))
@@ -213,8 +229,8 @@ def blocks_only(folder, header, netlist, corner):
     full, half, core = block_params(folder, header, netlist)
     values = model_params.model_values(full, half, core)
     model_params.write_params(folder / "model.params", values, f"column model parameters from block runs at {corner}")
-    for name in ("ramp_slope_full", "ramp_slope_half", "ramp_lag", "ramp_coupling", "gain_pix", "gain_ramp",
-                 "cmp_trip", "cmp_delay", "cmp_delay_power"):
+    for name in ("ramp_slope_full", "ramp_slope_half", "ramp_lag_full", "ramp_lag_half", "ramp_coupling_full",
+                 "ramp_coupling_half", "gain_pix", "gain_ramp", "cmp_trip", "cmp_delay", "cmp_delay_power"):
         report(name, values[name])
 
 
@@ -273,10 +289,15 @@ def main(argv):
         # Each transistor row is the first after power-up, so each model row runs alone too: the model
         # carries the ramp buffer's settling from one row into the next.
         image = build_model(folder, "hosramp_rows_tb", MODEL_SOURCES + ["model/hosramp_rows_tb.sv"] + LOGIC_SOURCES)
-        codes = [run_model(image, params, [(full_range, *results[name][1])], folder / f"model_{name}")[0]
-                 for name, full_range, _, _ in ROWS]
-        compared = [Compared(name, swing, results[name][0].code, code)
-                    for (name, _, swing, _), code in zip(ROWS, codes)]
+        compared = []
+        for name, full_range, swing, _ in ROWS:
+            code, reset_flip, signal_flip = run_model(image, params, [(full_range, *results[name][1])],
+                                                      folder / f"model_{name}")[0]
+            if reset_flip is None or signal_flip is None:
+                raise MeasurementError(f"model row {name}: a ramp ended with no flip")
+            transistor = results[name][0]
+            compared.append(Compared(name, swing, transistor.code, code,
+                                     transistor.signal_flip - transistor.reset_flip, signal_flip - reset_flip))
         worst = worst_error(compared)
 
         for row in compared:
@@ -285,12 +306,14 @@ def main(argv):
             report(f"code_{row.name}", row.transistor)
             report(f"model_{row.name}", row.model)
             report(f"err_{row.name}", row.error)
+            report(f"flip_err_{row.name}", row.flip_error)
             report(f"pred_{row.name}", transistor.predicted)
             report(f"n_reset_{row.name}", transistor.reset_flip)
-        for name in ("ramp_slope_full", "ramp_slope_half", "ramp_lag", "gain_pix", "gain_ramp", "cmp_trip",
-                     "cmp_delay", "cmp_delay_power"):
+        for name in ("ramp_slope_full", "ramp_slope_half", "ramp_lag_full", "ramp_lag_half", "gain_pix", "gain_ramp",
+                     "cmp_trip", "cmp_delay", "cmp_delay_power"):
             report(f"param_{name}", values[name])
         report("gain_ratio", core["gain_ratio"])
+        report("flip_err_lsb", max((row.flip_error for row in compared), key=abs))
         report("err_lsb", worst.error)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)

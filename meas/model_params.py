@@ -184,14 +184,14 @@ def ramp_model_values(full, half, time_step=1e-9):
     values = {
         "time_step": time_step,
         "ramp_start": 0.5 * (full["ramp_start"] + half["ramp_start"]),
-        "ramp_slope_full": full["slope"],
-        "ramp_slope_half": half["slope"],
-        "ramp_lag": 0.5 * (full["lag"] + half["lag"]),
-        "ramp_hold_step": 0.5 * (full["hold_step"] + half["hold_step"]),
-        "ramp_coupling": 0.5 * (full["coupling"] + half["coupling"]),
         "ramp_inl_step": INL_STEP,
         "ramp_inl_points": len(full["inl"]),
     }
+    for name, ramp in (("full", full), ("half", half)):
+        values[f"ramp_slope_{name}"] = ramp["slope"]
+        values[f"ramp_lag_{name}"] = ramp["lag"]
+        values[f"ramp_hold_step_{name}"] = ramp["hold_step"]
+        values[f"ramp_coupling_{name}"] = ramp["coupling"]
     for name, ramp in (("full", full), ("half", half)):
         for index, value in enumerate(ramp["inl"]):
             values[f"ramp_inl_{name}_{index * INL_STEP}"] = value

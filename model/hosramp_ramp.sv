@@ -17,7 +17,8 @@ module hosramp_ramp (
   localparam int LEAD_CODES = 40;
   localparam int MAX_POINTS = 1025;
 
-  real time_step, ramp_start, slope_full, slope_half, lag, hold_step, coupling;
+  real time_step, ramp_start, slope_full, slope_half;
+  real lag_full, lag_half, hold_full, hold_half, coupling_full, coupling_half;
   int inl_step, inl_points;
   real inl_full[MAX_POINTS], inl_half[MAX_POINTS];
 
@@ -26,13 +27,17 @@ module hosramp_ramp (
     ramp_start = param("ramp_start");
     slope_full = param("ramp_slope_full");
     slope_half = param("ramp_slope_half");
-    lag = param("ramp_lag");
-    hold_step = param("ramp_hold_step");
-    coupling = param("ramp_coupling");
+    lag_full = param("ramp_lag_full");
+    lag_half = param("ramp_lag_half");
+    hold_full = param("ramp_hold_step_full");
+    hold_half = param("ramp_hold_step_half");
+    coupling_full = param("ramp_coupling_full");
+    coupling_half = param("ramp_coupling_half");
     inl_step = int'(param("ramp_inl_step"));
     inl_points = int'(param("ramp_inl_points"));
     if (time_step <= 0 || time_step > 2.5e-9) $fatal(1, "model: time_step %g s out of range", time_step);
-    if (slope_full <= 0 || slope_half <= 0 || lag <= 0) $fatal(1, "model: ramp slopes and lag must be positive");
+    if (slope_full <= 0 || slope_half <= 0 || lag_full <= 0 || lag_half <= 0)
+      $fatal(1, "model: ramp slopes and lags must be positive");
     if (inl_step < 1 || inl_points < 2 || inl_points > MAX_POINTS)
       $fatal(1, "model: INL table of %0d points every %0d codes", inl_points, inl_step);
     for (int i = 0; i < inl_points; i++) begin
@@ -54,7 +59,7 @@ module hosramp_ramp (
     return inl_half[index] + fraction * (inl_half[index+1] - inl_half[index]);
   endfunction
 
-  real charge, line, slope, code, fade, decay;
+  real charge, line, slope, code, fade, lag, decay_full, decay_half;
   logic full, enabled;
 
   initial begin
@@ -65,7 +70,8 @@ module hosramp_ramp (
     v_ramp = 0.0;
     #0;
     v_ramp = ramp_start;
-    decay = $exp(-time_step / lag);
+    decay_full = $exp(-time_step / lag_full);
+    decay_half = $exp(-time_step / lag_half);
 
     // half a step off the clock grid, so a control edge is never sampled in its own time slot
     #(time_step * 0.5e9);
@@ -79,14 +85,15 @@ module hosramp_ramp (
       else if (ramp_en) begin
         if (!enabled) begin
           full = rng;
-          charge -= coupling * (line - charge);
+          charge -= (full ? coupling_full : coupling_half) * (line - charge);
         end
         slope = full ? slope_full : slope_half;
-      end else if (enabled) charge += hold_step;
+      end else if (enabled) charge += full ? hold_full : hold_half;
       enabled = ramp_en && !ramp_rst;
 
       // buffer lag, exact for a ramp input over one step
-      line = charge + slope * time_step - slope * lag + (line - charge + slope * lag) * decay;
+      lag = full ? lag_full : lag_half;
+      line = charge + slope * time_step - slope * lag + (line - charge + slope * lag) * (full ? decay_full : decay_half);
       charge += slope * time_step;
 
       // INL faded in over the lead, so a reset ramp line sits at ramp_start

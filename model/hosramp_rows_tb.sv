@@ -3,7 +3,9 @@
 // Rows of the column model from a list (+rows=PATH, one "range az_level reset_level signal_level" a
 // row, range 1 for the 1.0 V range, levels in V at the pixel line). The pixel sits at az_level until
 // az falls, at reset_level until the transfer, then at signal_level. Rows run back to back, and each
-// result is printed as "row N range R az V reset V signal V code C".
+// result is printed as "row N range R az V reset V signal V code C flips F G", where F and G are the
+// first cmp rises of the reset and signal ramps in codes from their first counted code ("none" if
+// there was none).
 module hosramp_rows_tb;
 
   parameter int SIGNAL_CODES = 1024;
@@ -74,6 +76,36 @@ module hosramp_rows_tb;
     if (rows == 0) $fatal(1, "rows: %s lists no row", path);
   end
 
+  // flips of each ramp after release, in codes from its first counted code
+  localparam int LEAD_CODES = 40;
+  real ramp_time, flips[2];
+  logic seen[2];
+  int ramp_number = 0;
+
+  always @(negedge az) begin
+    ramp_number = 0;
+    seen = '{1'b0, 1'b0};
+  end
+
+  always @(posedge ramp_en)
+    if (!az) begin
+      ramp_number++;
+      ramp_time = $realtime;
+    end
+
+  always @(posedge cmp)
+    if (!az && ramp_number >= 1 && ramp_number <= 2 && $realtime > ramp_time + 10.0 && !seen[ramp_number-1]) begin
+      seen[ramp_number-1] = 1'b1;
+      flips[ramp_number-1] = ($realtime - ramp_time) / 10.0 - LEAD_CODES;
+    end
+
+  function automatic string flip_text(input int index);
+    string text;
+    text = "none";
+    if (seen[index]) text = $sformatf("%.4f", flips[index]);
+    return text;
+  endfunction
+
   // stimulus and results
   int row;
 
@@ -93,8 +125,8 @@ module hosramp_rows_tb;
       v_pix = signals[row];
       @(posedge valid);
       #1;
-      $display("row %0d range %0d az %.6f reset %.6f signal %.6f code %0d", row, rng, az_levels[row], resets[row],
-               signals[row], code);
+      $display("row %0d range %0d az %.6f reset %.6f signal %.6f code %0d flips %s %s", row, rng, az_levels[row],
+               resets[row], signals[row], code, flip_text(0), flip_text(1));
       if (rng !== ranges[row][0]) $fatal(1, "rows: row %0d ran range %b, listed %0d", row, rng, ranges[row]);
       row++;
       if (row < rows) begin

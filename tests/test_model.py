@@ -218,14 +218,25 @@ def test_error_is_model_minus_transistor():
     assert model_bench.Compared("row", 0.1, transistor=170, model=172).error == 2
 
 
-MODEL_OUTPUT = """row 0 range 0 az 1.690576 reset 1.693505 signal 1.608889 code 170
-row 1 range 1 az 1.690000 reset 1.690000 signal 0.780000 code 931
+MODEL_OUTPUT = """row 0 range 0 az 1.690576 reset 1.693505 signal 1.608889 code 170 flips 49.9470 220.4633
+row 1 range 1 az 1.690000 reset 1.690000 signal 0.780000 code 931 flips 48.6716 none
 model/hosramp_rows_tb.sv:105: $finish called at 34006000 (1ps)
 """
 
 
 def test_model_codes_in_order():
     assert model_bench.model_codes(MODEL_OUTPUT, 2) == [170, 931]
+
+
+def test_model_rows_read_the_flips():
+    rows = model_bench.model_rows(MODEL_OUTPUT, 2)
+    assert rows[0] == (170, pytest.approx(49.947), pytest.approx(220.4633))
+    assert rows[1][2] is None
+
+
+def test_flip_error_is_model_minus_transistor():
+    row = model_bench.Compared("row", 0.1, 170, 170, transistor_codes=160.57, model_codes=160.25)
+    assert row.flip_error == pytest.approx(-0.32)
 
 
 def test_model_codes_count_must_match():
@@ -350,21 +361,21 @@ def test_model_reads_the_nominal_params(ramp_image):
     slope = nominal["ramp_slope_full"] * PERIOD
     assert np.diff(values) == pytest.approx(slope, rel=1e-3)
     assert values[0] == pytest.approx(nominal["ramp_start"] + nominal["ramp_slope_full"]
-                                      * (40 * PERIOD - nominal["ramp_lag"]), abs=2e-5)
+                                      * (40 * PERIOD - nominal["ramp_lag_full"]), abs=2e-5)
 
 
 def test_model_stops_on_a_garbled_line(ramp_image, tmp_path):
-    text = (ROOT / "model" / "nominal.params").read_text().replace("ramp_lag 50e-9", "ramp_lag 50e-9x")
+    text = (ROOT / "model" / "nominal.params").read_text().replace("ramp_lag_full 50e-9", "ramp_lag_full 50e-9x")
     (tmp_path / "garbled.params").write_text(text)
     done = run_ramp(ramp_image, tmp_path / "garbled.params")
     assert done.returncode != 0 and "unparsed line" in done.stdout + done.stderr
 
 
 def test_model_stops_on_a_missing_key(ramp_image, tmp_path):
-    text = (ROOT / "model" / "nominal.params").read_text().replace("ramp_lag 50e-9\n", "")
+    text = (ROOT / "model" / "nominal.params").read_text().replace("ramp_lag_half 50e-9\n", "")
     (tmp_path / "short.params").write_text(text)
     done = run_ramp(ramp_image, tmp_path / "short.params")
-    assert done.returncode != 0 and "has no ramp_lag" in done.stdout + done.stderr
+    assert done.returncode != 0 and "has no ramp_lag_half" in done.stdout + done.stderr
 
 
 def test_model_stops_on_a_missing_file(ramp_image, tmp_path):
