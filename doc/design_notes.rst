@@ -311,3 +311,40 @@ Column FPN on the extracted core
    below it. The fixed seeds fall on the devices in netlist order, which differs between the two netlists,
    and we take that as the likely cause without having checked it further. The row keeps its margin
    (0.5 LSB).
+
+Column model
+------------
+
+Figures in this section come from ``signoff sim signoff/hosramp.toml model --corner tt`` and
+``model_ramp``, with col_core extracted and the other blocks on the schematic.
+
+Reset ramp starts low after its short return
+   The first model reset the ramp at once, and on the 80 mV row it read 174 against the transistors' 170.
+   The reset ramp's return lasts 10 cycles, so the follower is still settling down from the held level
+   when the ramp starts, and that ramp then runs 3.2 mV (1.0 V range) or 1.6 mV (0.5 V range) below the
+   signal ramp, whose return lasts 210 cycles, at every code of the block run. The model now has a lag
+   on the ramp line and takes a share of what is left of the settling off the integrator when a ramp
+   starts, with that share fitted from the block run. The same row then read 170 on both.
+
+Negative ramp lag under the n-well fault
+   The first ramp parameters took the lag from the line fitted over the whole ramp. Under the ramp
+   buffer's n-well fault the follower's gain falls along the ramp, the line bends, and the lag read
+   -29.1 ns, so model_ramp stopped with an error instead of failing its row. The lag now comes from a line
+   over the first 64 codes, and the INL table holds the ramp less the model's own integrator line. The
+   fault reads 4.1 to 5.5 mV at the three corners and the clean design 0.046 to 0.184 mV.
+
+Ramp block on the lumped load
+   On ramp_load (C2 in series with C1 for 256 columns) the block run's reset ramp sat 0.18 mV higher
+   against its signal ramp than the whole circuit's did, because during auto-zero the columns hold INP
+   on their comparators, so the pre-ramp sees C2 alone and settles to another held level. The ramp block
+   is now loaded as the whole circuit is, by the column under test and the aggregate of 255, and the
+   difference fell to 0.02 mV.
+
+Back-to-back model rows differ from a lone row
+   With the four comparison rows run back to back, the 80 mV row read 163 against 161 as a lone row,
+   because the model carries the follower's settling from the end of one signal ramp into the next row's
+   pre-ramp. Each transistor row is the first after power-up, so each model row now runs alone.
+
+A 1.0 V range row that could not convert
+   A 200 mV row in the 1.0 V range with the 256-code window read 1023 on the transistors, since 205 codes
+   plus an N_reset of 52.6 do not fit. That row is now 120 mV.

@@ -221,7 +221,7 @@ def run_model(image, params, rows, folder):
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise MeasurementError(f"model run failed, see {folder / 'model.log'}")
-    return model_codes(done.stdout, len(rows))
+    return model_rows(done.stdout, len(rows))
 
 
 def blocks_only(folder, header, netlist, corner):

@@ -1,0 +1,120 @@
+Column model
+============
+
+The column model is real-number SystemVerilog in ``model/``. It runs one column of hosramp with the shared
+ramp in Icarus, around the product logic: ``hosramp_column`` instantiates ``hosramp_ctrl`` from ``rtl/``
+unchanged, so the sequencer, the synchronisers, the counter, the clamp and the no-edge rules are the ones
+that go into silicon. Only the analog side is modelled, in two blocks that read like their equations.
+
+Ramp
+----
+
+``hosramp_ramp`` is ramp_gen's capacitor as an integrator and ramp_buf with its 256-column load as a
+first-order lag. While ramp_en is high the integrator charges at the range's slope, when it falls the
+integrator holds (plus a measured hold step), and ramp_rst empties it. The delivered ramp is
+
+   v_ramp = ramp_start + line + INL(code)
+
+where ``line`` follows the integrator with the range's time constant ``ramp_lag`` and INL is a table
+against the code counted from the first counted code, every 64 codes, interpolated between its points. A
+ramp that starts while the follower is still settling from a reset starts low by ``ramp_coupling`` times
+what is left of that settling. This is the reset ramp, whose return lasts 10 cycles: at tt it starts
+3.2 mV low in the 1.0 V range, against the signal ramp after its 210-cycle return (block run of the
+model bench at tt), which moves every CDS code down by about 3.3 codes and is common to all columns.
+
+Comparator and charge sum
+-------------------------
+
+``hosramp_comparator`` holds INP at ``inp_az`` during auto-zero and stores the pixel and ramp levels.
+After release
+
+   v_inp = inp_az + inp_pedestal + gain_pix (v_pix - v_pix,az) + gain_ramp (v_ramp - v_ramp,az)
+
+and cmp follows INP across ``cmp_trip`` above its auto-zero level, late by
+``cmp_delay (s / cmp_delay_slope) ^ -cmp_delay_power``, where s is the slope of INP at the crossing. The
+crossing is placed by interpolation between the model's time steps (1 ns), so flips resolve to 1 ps.
+
+Parameters
+----------
+
+The model reads its parameters at time zero from the file given by ``+model_params=PATH``, one
+``name value`` a line in SI units, with ``#`` comments. A missing file, a missing key or a line that does
+not parse stops the simulation with ``$fatal``. ``model/nominal.params`` is a set from the design's
+equations. Every other set is written by ``meas/model_params.py`` from block runs at one corner:
+
+=========================== ================================================================================
+parameter                   block run (deck) and how it is read
+=========================== ================================================================================
+ramp_start                  ramp path loaded by the whole circuit's column and aggregate, driven through
+                            ls_up with the first row's timing (``benches/model_ramp.sp``): the line with
+                            vrc reset
+ramp_slope_full, _half      the same, one run for each range: line fitted over the 1792 codes after the
+                            first counted code of a signal ramp that runs on past the window
+ramp_lag_full, _half        the same: from a line over the first 64 codes
+ramp_inl_full_K, _half_K    the same: the ramp less the model's integrator line at code K
+ramp_hold_step_full, _half  the same: held level before release less the model's integrator
+ramp_coupling_full, _half   the same: the reset ramp's shortfall against the signal ramp over what is
+                            left of the follower's settling when it starts
+inp_az, inp_pedestal        extracted col_core with bias_gen, released (``benches/model_core.sp``): INP
+                            before and 200 ns after release
+gain_ramp                   the same: slope of INP against the ramp 20 to 50 codes before a flip
+gain_pix                    the same: the ramp levels at the flips before and after a 0.5 V pixel step,
+                            over that step, times gain_ramp
+cmp_trip, cmp_delay,        the same: ramp levels at the flips for the 1.0 V range's slope, half and an
+cmp_delay_power             eighth of it, fitted with a static trip level and a delay that is a power of
+                            the slope
+=========================== ================================================================================
+
+Benches
+-------
+
+The command bench ``model`` (``meas/model_bench.py``) runs at tt. It finds the floating-diffusion levels
+for four swings (``benches/pixel_levels.sp``), converts each as the first row after power-up on the whole
+circuit (``benches/model_rows.sp``, every analog block as transistors, col_core extracted, the logic in
+d_cosim), runs the three block runs above, writes their parameters, and converts the same pixel levels on
+the model, one row a run. The pixel levels given to the model are those of the transistor run at the end
+of auto-zero and at the two flips, so the pull of the ramp on the pixel line is in both. It prints each
+row's codes and ``err_lsb``, the model's code less the transistors', the one of largest size, for the
+row model_agreement. It also prints ``flip_err_lsb``, the same comparison made on the codes between the two
+flips before the counter's quantization. While that stays under 1 LSB, the counted codes can differ by
+one code at most.
+
+=================== ======== ============ ======================================================
+row                 range    window       swing
+=================== ======== ============ ======================================================
+half_top            0.5 V    1024 codes   455 mV, near the top of the range at tt (474 mV)
+full_top            1.0 V    1024 codes   910 mV, near the top of the range at tt (952 mV)
+half_80mV           0.5 V    256 codes    80 mV
+full_120mV          1.0 V    256 codes    120 mV
+=================== ======== ============ ======================================================
+
+The command bench ``model_ramp`` (``meas/model_ramp.py``) runs the ramp block in both ranges at every
+corner, writes the model's ramp parameters, runs the model's ramp alone in Icarus
+(``model/hosramp_ramp_tb.sv``) and prints the INL of that ramp over the 1.0 V span from the first counted
+code, for the project's row model_ramp_inl (at most 1 mV, the specification's ramp INL). The planted fault
+ramp_buf_nwell_model applies the ramp buffer's n-well patch and must fail that row.
+
+Results
+-------
+
+RESULTS_PLACEHOLDER
+
+Sweeps
+------
+
+``make model-sweeps`` runs outside CI. It takes the parameters from the block runs at tt
+(``runs/long.toml``, bench model_blocks, written to ``runs/model_tt.params``), sweeps both ranges at four
+swings a code for DNL and INL, and draws a 256-column FPN map from the extracted core's parameters at 30
+fixed seeds (bench model_core_seed). Its summary is ``runs/model_sweeps.md``, and ``make plots`` draws the
+figures below from its records. Every figure in this section comes from the model.
+
+SWEEPS_PLACEHOLDER
+
+Limits of the model
+-------------------
+
+The model has no noise, no mismatch of its own (the FPN map draws it from the seeds) and no supply or
+temperature dependence beyond its parameters. The aggregate column's kick on the ramp and the bias lines is
+not modelled, nor the first row's higher N_reset after power-up. The model carries the ramp buffer's
+settling from one row into the next, which no transistor run has been compared with, since the
+comparison rows are each the first after power-up.
