@@ -348,3 +348,17 @@ Back-to-back model rows differ from a lone row
 A 1.0 V range row that could not convert
    A 200 mV row in the 1.0 V range with the 256-code window read 1023 on the transistors, since 205 codes
    plus an N_reset of 52.6 do not fit. That row is now 120 mV.
+
+Sweep stopped on a falling code
+   The first ``make model-sweeps`` ran each range as three lists of rows back to back, and the 0.5 V
+   range's DNL stopped where the second list began: its first row read 338 after 340, since a row that
+   follows another starts its pre-ramp with the ramp buffer still settling from the last ramp's fall,
+   and the model moves that row's code by about 2 codes. The sweeps now idle 100 cycles between rows, so
+   every row converts as a first row does. How much of that memory the transistors have is not known.
+
+DNL and INL of zero from the codes alone
+   The next sweep read a largest DNL and INL of exactly 0.000 LSB in both ranges. Its swings were a
+   quarter of the model's own LSB apart, so every transition fell at the same place between its two
+   rows, and the ramp's INL of about 0.1 LSB could not move any of them by a whole step. The transitions
+   are now placed between their rows by the codes between the two flips, which the model prints, so the
+   figures resolve far below a step.

@@ -97,7 +97,31 @@ ramp_buf_nwell_model applies the ramp buffer's n-well patch and must fail that r
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The model bench at tt (``signoff sim signoff/hosramp.toml model --corner tt`` on the tree of commit 02d54e9,
+col_core extracted, the other blocks on the schematic) took 5.5 minutes on three processes and met
+model_agreement with err_lsb = 1. The transistor codes are whole-circuit runs, and the model's codes come
+from the model with that run's parameters.
+
+=========== ============ ================= ============ ============ ================================
+row         swing (mV)   transistor code   model code   difference   difference between the flips
+=========== ============ ================= ============ ============ ================================
+half_top    452.2        929               930          1            -0.090
+full_top    906.5        931               931          0            -0.065
+half_80mV   77.2         160               161          1            -0.056
+full_120mV  116.4        120               120          0            -0.019
+=========== ============ ================= ============ ============ ================================
+
+The codes between the flips agree within 0.1 LSB, and the counted codes differ by one code in the 0.5 V
+range because the model's reset flip falls at code 50.6 where the transistors' falls at 59.2 (52.6 against
+47.9 in the 1.0 V range). That is the first row's high N_reset after power-up (see the design notes), which
+the model does not have, so the fraction of a code at which each row is counted differs. The block runs
+gave a gain ratio gain_pix/gain_ramp of 1.0001, slopes of 97.46 and 48.77 mV/us, lags of 71 and 85 ns and a
+comparator delay of 206 ns at the 1.0 V range's slope.
+
+model_ramp met model_ramp_inl at every corner: 0.095 mV at tt, 0.046 mV at slow_cold and 0.184 mV at
+fast_hot (``signoff sim signoff/hosramp.toml model_ramp -j 1``). With the n-well patch applied to a copy
+of the tree, the same bench read 4.71, 5.53 and 4.11 mV. These figures come from the model's ramp, with
+parameters from the ramp block run on the schematic, loaded by the extracted column and aggregate.
 
 Sweeps
 ------
@@ -108,13 +132,45 @@ swings a code for DNL and INL, and draws a 256-column FPN map from the extracted
 fixed seeds (bench model_core_seed). Its summary is ``runs/model_sweeps.md``, and ``make plots`` draws the
 figures below from its records. Every figure in this section comes from the model.
 
-SWEEPS_PLACEHOLDER
+The run of ``make model-sweeps`` recorded in ``runs/model_sweeps.md`` (tree of the commit that adds that
+file) swept 4128 rows a range, each after an idle of 100 cycles, and placed every transition between its
+two rows by the codes between the two flips, which the counter counts with one fixed offset.
+
+========== ========== ============= ================= ================= ===============
+range      LSB (mV)   highest code  largest DNL (LSB)  largest INL (LSB)  missing codes
+========== ========== ============= ================= ================= ===============
+0.5 V      0.4876     965           0.007             0.071             0
+1.0 V      0.9744     970           0.009             0.050             0
+========== ========== ============= ================= ================= ===============
+
+The highest code is 1024 less N_reset, and a larger swing reads 1023. The INL follows the ramp's table.
+Its kink in the first 128 codes is the aggregate column's flip near code 58 of the block run, which the
+table keeps as a step of about 0.07 mV.
+
+.. image:: model_ramp_inl.png
+.. image:: model_linearity.png
+.. image:: model_transfer.png
+
+The FPN map draws 256 columns (seed 1) from a normal fit of gain_pix, gain_ramp, inp_pedestal, cmp_trip
+and cmp_delay over the 30 seeds of the extracted core at tt, whose gain ratio has a sigma of 0.038 %.
+Each column converts a 0.8 V swing in the 1.0 V range at four swings a quarter LSB apart. The codes
+between the two flips have a sigma of 0.323 LSB over the columns, the figure that compares with the
+specification's column FPN (the fpn bench read 0.325 LSB at slow_cold on the extracted core). The mean
+counted code has a sigma of 0.439 LSB, because the counter also quantizes each column's reset decision,
+and the dither only moves the signal decision.
+
+.. image:: model_fpn.png
 
 Limits of the model
 -------------------
 
 The model has no noise, no mismatch of its own (the FPN map draws it from the seeds) and no supply or
 temperature dependence beyond its parameters. The aggregate column's kick on the ramp and the bias lines is
-not modelled, nor the first row's higher N_reset after power-up. The model carries the ramp buffer's
-settling from one row into the next, which no transistor run has been compared with, since the
-comparison rows are each the first after power-up.
+not modelled, nor the first row's higher N_reset after power-up.
+
+The model carries the ramp buffer's settling from one row into the next. A 90 mV row in the 0.5 V range
+reads 181 alone and 184 straight after a 790 mV row in the 1.0 V range (``runs/model_tt.params``),
+because the linear lag leaves 76 mV of the previous ramp's fall when the next pre-ramp starts. The PMOS
+follower pulls down harder than its small-signal time constant says, so we expect the real memory to be
+smaller, but no transistor run of back-to-back rows has been compared with the model. The sweeps
+therefore part their rows with an idle of 100 cycles (``+gap=100`` of the row testbench).

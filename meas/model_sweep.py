@@ -28,6 +28,38 @@ def transitions(swings, codes, first, last):
     return np.array(levels)
 
 
+def refined_transitions(swings, codes, between, first, last):
+    """Transitions placed by the codes between the two flips of each row (before the counter's
+    quantization), for a sweep whose codes step by one between neighbouring swings.
+
+    The counter adds one code each time that figure passes a whole number plus a fixed offset. The
+    offset is bounded by every transition's pair of rows, and each transition is then interpolated
+    between its two rows.
+    """
+    swings = np.asarray(swings, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    between = np.asarray(between, dtype=float)
+    if len(between) != len(codes):
+        raise MeasurementError("every row of the sweep needs its flips")
+    transitions(swings, codes, first, last)
+    pairs = []
+    for code in range(first, last + 1):
+        index = int(np.argmax(codes >= code))
+        if codes[index] != code or codes[index - 1] != code - 1:
+            raise MeasurementError(f"code {code} is not one step from its neighbour, so it can't be refined")
+        pairs.append((index - 1, index))
+    low = max(between[a] - code for (a, _), code in zip(pairs, range(first, last + 1)))
+    high = min(between[b] - code for (_, b), code in zip(pairs, range(first, last + 1)))
+    if low >= high:
+        raise MeasurementError(f"no single offset between the flips fits every transition ({low:.4f} to {high:.4f})")
+    offset = 0.5 * (low + high)
+    levels = []
+    for (a, b), code in zip(pairs, range(first, last + 1)):
+        share = (code + offset - between[a]) / (between[b] - between[a])
+        levels.append(swings[a] + share * (swings[b] - swings[a]))
+    return np.array(levels), high - low
+
+
 def linearity(levels):
     """DNL of each code between the transitions, and the end-point INL at each transition, in LSB."""
     levels = np.asarray(levels, dtype=float)

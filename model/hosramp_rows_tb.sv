@@ -5,7 +5,8 @@
 // az falls, at reset_level until the transfer, then at signal_level. Rows run back to back, and each
 // result is printed as "row N range R az V reset V signal V code C flips F G", where F and G are the
 // first cmp rises of the reset and signal ramps in codes from their first counted code ("none" if
-// there was none).
+// there was none). With +gap=N the column idles for N cycles between rows, parked with the ramp in
+// reset, so each row starts as the first row after reset does.
 module hosramp_rows_tb;
 
   parameter int SIGNAL_CODES = 1024;
@@ -107,10 +108,12 @@ module hosramp_rows_tb;
   endfunction
 
   // stimulus and results
-  int row;
+  int row, gap;
 
   initial begin
     #0;
+    if (!$value$plusargs("gap=%d", gap)) gap = 0;
+    if (gap < 0) $fatal(1, "rows: +gap=%0d is negative", gap);
     row = 0;
     range_sel = ranges[0][0];
     v_pix = az_levels[0];
@@ -132,6 +135,11 @@ module hosramp_rows_tb;
       if (row < rows) begin
         range_sel = ranges[row][0];
         v_pix = az_levels[row];
+        if (gap > 0) begin
+          start = 1'b0;
+          repeat (gap) @(posedge clk);
+          start = 1'b1;
+        end
       end
     end
     $finish;

@@ -93,16 +93,21 @@ def fpn():
 
 def transfer():
     rows = table("model_transfer.csv")
-    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
-    for axis, name in zip(axes, RANGES):
+    centres = (64, 512, 960)
+    figure, axes = plt.subplots(2, len(centres), figsize=(7, 4))
+    for line, name in zip(axes, RANGES):
         picked = [row for row in rows if row["range"] == name]
         swing = np.array([float(row["swing_mv"]) for row in picked])
         code = np.array([int(row["code"]) for row in picked])
-        axis.step(swing, code, where="mid", linewidth=0.8)
-        axis.set_xlabel("pixel swing (mV)")
-        axis.set_title(f"{name} range")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("code")
+        for axis, centre in zip(line, centres):
+            near = np.abs(code - centre) <= 3
+            axis.step(swing[near], code[near], where="mid", linewidth=0.8)
+            axis.set_title(f"{name} range, code {centre}", fontsize=8)
+            axis.tick_params(labelsize=7)
+            axis.grid(alpha=0.3)
+        line[0].set_ylabel("code")
+    for axis in axes[1]:
+        axis.set_xlabel("pixel swing (mV)", fontsize=8)
     save(figure, "model_transfer.png")
 
 

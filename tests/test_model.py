@@ -310,6 +310,25 @@ def test_linearity_finds_a_wide_and_a_narrow_code():
     assert inl[25] == pytest.approx(0.0, abs=0.15)
 
 
+def test_refined_transitions_find_a_bow_below_the_sweep_step():
+    # Continuous codes with a bow of 0.1 LSB, counted with an offset of 0.3; four swings a code
+    lsb = 1e-3
+    swings = np.arange(0.0, 102.0 * lsb, lsb / 4)
+    between = swings / lsb + 0.4 * (swings / (100 * lsb)) * (1 - swings / (100 * lsb))
+    codes = np.floor(between - 0.3).astype(int)
+    levels, spread = model_sweep.refined_transitions(swings, codes, between, 1, 99)
+    lsb_found, dnl, inl = model_sweep.linearity(levels)
+    assert spread < 0.05
+    assert np.max(np.abs(inl)) == pytest.approx(0.1, abs=0.01)
+    assert inl[49] < 0
+
+
+def test_refined_transitions_need_every_flip():
+    swings, codes, _ = staircase(np.ones(20))
+    with pytest.raises(MeasurementError, match="needs its flips"):
+        model_sweep.refined_transitions(swings, codes, swings[:-1], 1, 18)
+
+
 def test_transitions_refuse_a_falling_code():
     swings, codes, _ = staircase(np.ones(20))
     codes[50] = 0
