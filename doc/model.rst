@@ -97,7 +97,7 @@ ramp_buf_nwell_model applies the ramp buffer's n-well patch and must fail that r
 Results
 -------
 
-The model bench at tt (``signoff sim signoff/hosramp.toml model --corner tt`` on the tree of commit 02d54e9,
+The model bench at tt (``signoff sim signoff/hosramp.toml model --corner tt`` on the trees of commits 02d54e9 and 2e16104, which read the same,
 col_core extracted, the other blocks on the schematic) took 5.5 minutes on three processes and met
 model_agreement with err_lsb = 1. The transistor codes are whole-circuit runs, and the model's codes come
 from the model with that run's parameters.

@@ -8,7 +8,6 @@ runs/model_transfer.csv, runs/model_fpn.csv and runs/model_sweeps.md, failures i
 
 import argparse
 import glob
-import os
 import subprocess
 import sys
 import traceback
