@@ -1,8 +1,12 @@
 `timescale 1ns / 1ps
 
-// Rows of the column model from a list (+rows=PATH, one "range reset_level signal_level" a row,
-// range 1 for the 1.0 V range, levels in V at the pixel line). Rows run back to back, and each
-// result is printed as "row N range R reset V signal V code C".
+// Rows of the column model from a list (+rows=PATH, one "range az_level reset_level signal_level" a
+// row, range 1 for the 1.0 V range, levels in V at the pixel line). The pixel sits at az_level until
+// az falls, at reset_level until the transfer, then at signal_level. Rows run back to back, and each
+// result is printed as "row N range R az V reset V signal V code C flips F G", where F and G are the
+// first cmp rises of the reset and signal ramps in codes from their first counted code ("none" if
+// there was none). With +gap=N the column idles for N cycles between rows, parked with the ramp in
+// reset, so each row starts as the first row after reset does.
 module hosramp_rows_tb;
 
   parameter int SIGNAL_CODES = 1024;
@@ -42,13 +46,13 @@ module hosramp_rows_tb;
 
   // row list
   int ranges[MAX_ROWS];
-  real resets[MAX_ROWS], signals[MAX_ROWS];
+  real az_levels[MAX_ROWS], resets[MAX_ROWS], signals[MAX_ROWS];
   int rows;
 
   initial begin
     string path, line, extra;
     int handle, fields, number, range_value;
-    real reset_level, signal_level;
+    real az_level, reset_level, signal_level;
 
     if (!$value$plusargs("rows=%s", path)) $fatal(1, "rows: no +rows=PATH given");
     handle = $fopen(path, "r");
@@ -58,12 +62,13 @@ module hosramp_rows_tb;
     while ($fgets(line, handle)) begin
       number++;
       extra = "";
-      fields = $sscanf(line, "%d %f %f %s", range_value, reset_level, signal_level, extra);
+      fields = $sscanf(line, "%d %f %f %f %s", range_value, az_level, reset_level, signal_level, extra);
       if (fields == 0 || (fields < 0 && extra == "")) continue;
-      if (fields != 3 || (range_value != 0 && range_value != 1))
+      if (fields != 4 || (range_value != 0 && range_value != 1))
         $fatal(1, "rows: %s:%0d: unparsed line '%s'", path, number, line);
       if (rows == MAX_ROWS) $fatal(1, "rows: more than %0d rows", MAX_ROWS);
       ranges[rows] = range_value;
+      az_levels[rows] = az_level;
       resets[rows] = reset_level;
       signals[rows] = signal_level;
       rows++;
@@ -72,29 +77,69 @@ module hosramp_rows_tb;
     if (rows == 0) $fatal(1, "rows: %s lists no row", path);
   end
 
+  // flips of each ramp after release, in codes from its first counted code
+  localparam int LEAD_CODES = 40;
+  real ramp_time, flips[2];
+  logic seen[2];
+  int ramp_number = 0;
+
+  always @(negedge az) begin
+    ramp_number = 0;
+    seen = '{1'b0, 1'b0};
+  end
+
+  always @(posedge ramp_en)
+    if (!az) begin
+      ramp_number++;
+      ramp_time = $realtime;
+    end
+
+  always @(posedge cmp)
+    if (!az && ramp_number >= 1 && ramp_number <= 2 && $realtime > ramp_time + 10.0 && !seen[ramp_number-1]) begin
+      seen[ramp_number-1] = 1'b1;
+      flips[ramp_number-1] = ($realtime - ramp_time) / 10.0 - LEAD_CODES;
+    end
+
+  function automatic string flip_text(input int index);
+    string text;
+    text = "none";
+    if (seen[index]) text = $sformatf("%.4f", flips[index]);
+    return text;
+  endfunction
+
   // stimulus and results
-  int row;
+  int row, gap;
 
   initial begin
     #0;
+    if (!$value$plusargs("gap=%d", gap)) gap = 0;
+    if (gap < 0) $fatal(1, "rows: +gap=%0d is negative", gap);
     row = 0;
     range_sel = ranges[0][0];
-    v_pix = resets[0];
+    v_pix = az_levels[0];
     #40 rst_n = 1'b1;
     #20 start = 1'b1;
 
     while (row < rows) begin
+      @(negedge az);
+      v_pix = resets[row];
       @(posedge tx_win);
       repeat (TRANSFER_CYCLES) @(posedge clk);
       v_pix = signals[row];
       @(posedge valid);
       #1;
-      $display("row %0d range %0d reset %.6f signal %.6f code %0d", row, rng, resets[row], signals[row], code);
+      $display("row %0d range %0d az %.6f reset %.6f signal %.6f code %0d flips %s %s", row, rng, az_levels[row],
+               resets[row], signals[row], code, flip_text(0), flip_text(1));
       if (rng !== ranges[row][0]) $fatal(1, "rows: row %0d ran range %b, listed %0d", row, rng, ranges[row]);
       row++;
       if (row < rows) begin
         range_sel = ranges[row][0];
-        v_pix = resets[row];
+        v_pix = az_levels[row];
+        if (gap > 0) begin
+          start = 1'b0;
+          repeat (gap) @(posedge clk);
+          start = 1'b1;
+        end
       end
     end
     $finish;
