@@ -268,6 +268,9 @@ module tb_logic;
   endtask
 
   // single rows, with a condition of their own beside the expected code
+  // each range's dark code, the offset that the range relation below allows for
+  int dark_code[2] = '{0, 0};
+
   localparam int BOTH = 0, DARK = 1, NEGATIVE = 2, EARLY = 3, SATURATED = 4, SUNLIT = 5, RISEN = 6;
 
   task automatic check_row(input string name, input logic range_value, input real drop,
@@ -286,9 +289,10 @@ module tb_logic;
       default: ok = 1'b0;
     endcase
     report(name, ok, row_text());
+    if (kind == DARK) dark_code[range_value] = got;
   endtask
 
-  // the same swing in both ranges reads twice the code in the 0.5 V range
+  // the same swing in both ranges reads twice the code in the 0.5 V range, above each range's dark code
   int half_code;
 
   task automatic check_ranges();
@@ -300,8 +304,10 @@ module tb_logic;
     ok = row_ok(1'b0) && signal_count > 0;
     report("range_half", ok, row_text());
     pulse_row(1'b1, 0.0, swing, 3);
-    ok = row_ok(1'b1) && signal_count > 0 && half_code - 2 * got >= -2 && half_code - 2 * got <= 2;
-    report("range_full", ok, {row_text(), $sformatf(" half=%0d", half_code)});
+    ok = row_ok(1'b1) && signal_count > 0 && half_code - dark_code[0] - 2 * (got - dark_code[1]) >= -2
+        && half_code - dark_code[0] - 2 * (got - dark_code[1]) <= 2;
+    report("range_full", ok, {row_text(), $sformatf(" half=%0d dark=%0d,%0d", half_code, dark_code[0],
+                                                    dark_code[1])});
   endtask
 
   // Clamp: a pixel that rises after auto-zero leaves cmp high through the reset window (count 0),
@@ -322,10 +328,19 @@ module tb_logic;
       ok = row_ok(1'b0) && reset_count == 0 && signal_count > 0;
       report($sformatf("risen_reset_%0d", i), ok, row_text());
     end
+    // Secant steps on the swing, because the ramp's INL and lag bend the flip against the swing by a
+    // few codes over the window. Each step is a row of its own, outside the reported cases.
     target = SIGNAL_CODES - 1 - SYNC_LATENCY + 0.5;
-    swing = calibration_swing[0] + (target - calibration_flip[0])
-        * (calibration_swing[1] - calibration_swing[0]) / (calibration_flip[1] - calibration_flip[0]);
-    pulse_row(1'b0, rise, swing, 3);
+    for (int step = 0; step < 4; step++) begin
+      swing = calibration_swing[1] + (target - calibration_flip[1])
+          * (calibration_swing[1] - calibration_swing[0]) / (calibration_flip[1] - calibration_flip[0]);
+      pulse_row(1'b0, rise, swing, 3);
+      calibration_swing[0] = calibration_swing[1];
+      calibration_flip[0] = calibration_flip[1];
+      calibration_swing[1] = swing;
+      calibration_flip[1] = flip_signal;
+      if (flip_signal > target - 0.25 && flip_signal < target + 0.25) break;
+    end
     ok = row_ok(1'b0) && reset_count == 0 && signal_count == SIGNAL_CODES
         && got == (SIGNAL_CODES > WHITE ? WHITE : SIGNAL_CODES);
     report("clamp", ok, row_text());
@@ -440,8 +455,10 @@ module tb_logic;
     wait (!valid);
     repeat (4) @(negedge clk);
     range_sel = 1'b0;
-    ok &= codes[0] - 2 * codes[1] >= -2 && codes[0] - 2 * codes[1] <= 2;
-    report("range_in_row", ok, $sformatf("got=%0d,%0d ranges=0,1", codes[0], codes[1]));
+    ok &= codes[0] - dark_code[0] - 2 * (codes[1] - dark_code[1]) >= -2
+        && codes[0] - dark_code[0] - 2 * (codes[1] - dark_code[1]) <= 2;
+    report("range_in_row", ok, $sformatf("got=%0d,%0d ranges=0,1 dark=%0d,%0d", codes[0], codes[1],
+                                         dark_code[0], dark_code[1]));
   endtask
 
   initial begin
