@@ -136,12 +136,12 @@ The run of ``make model-sweeps`` recorded in ``runs/model_sweeps.md`` (tree of t
 file) swept 4128 rows a range, each after an idle of 100 cycles, and placed every transition between its
 two rows by the codes between the two flips, which the counter counts with one fixed offset.
 
-========== ========== ============= ================= ================= ===============
+========== ========== ============= ================== ================== ===============
 range      LSB (mV)   highest code  largest DNL (LSB)  largest INL (LSB)  missing codes
-========== ========== ============= ================= ================= ===============
-0.5 V      0.4876     965           0.007             0.071             0
-1.0 V      0.9744     970           0.009             0.050             0
-========== ========== ============= ================= ================= ===============
+========== ========== ============= ================== ================== ===============
+0.5 V      0.4876     965           0.007              0.071              0
+1.0 V      0.9744     970           0.009              0.050              0
+========== ========== ============= ================== ================== ===============
 
 The highest code is 1024 less N_reset, and a larger swing reads 1023. The INL follows the ramp's table.
 Its kink in the first 128 codes is the aggregate column's flip near code 58 of the block run, which the
@@ -168,9 +168,27 @@ The model has no noise, no mismatch of its own (the FPN map draws it from the se
 temperature dependence beyond its parameters. The aggregate column's kick on the ramp and the bias lines is
 not modelled, nor the first row's higher N_reset after power-up.
 
-The model carries the ramp buffer's settling from one row into the next. A 90 mV row in the 0.5 V range
-reads 181 alone and 184 straight after a 790 mV row in the 1.0 V range (``runs/model_tt.params``),
-because the linear lag leaves 76 mV of the previous ramp's fall when the next pre-ramp starts. The PMOS
-follower pulls down harder than its small-signal time constant says, so we expect the real memory to be
-smaller, but no transistor run of back-to-back rows has been compared with the model. The sweeps
-therefore part their rows with an idle of 100 cycles (``+gap=100`` of the row testbench).
+The model carries the ramp buffer's settling from one row into the next, more than the circuit does. Its
+buffer is a linear lag, while the PMOS follower pulls a high ramp down much faster than its small-signal
+time constant, so after a large row the model starts the next pre-ramp with tens of mV of the fall still to
+go. We compared three rows back to back in the 1.0 V range, 90, 790 and 90 mV, on the whole circuit with
+col_core extracted (``signoff sim runs/long.toml linear_range --corner tt --at range_high=1 --at
+fd_beyond=1.766 --at fd_inside=2.5935`` on commit 0e84f38, pixel levels from the pixel_levels bench) and on
+the model with that run's pixel levels and the parameters of the model bench at tt.
+
+============================== ================= ================= =================
+row                            transistors       model, back to    model, each row
+                                                 back              after 100 idle
+                                                                   cycles
+============================== ================= ================= =================
+90 mV, first row               89 (reset 52.6)   89 (reset 50.0)   89 (reset 50.0)
+790 mV                         809 (reset 44.0)  808 (reset 26.1)  808 (reset 50.0)
+90 mV after the 790 mV row     90 (reset 43.9)   90 (reset 26.1)   89 (reset 50.0)
+============================== ================= ================= =================
+
+The codes agree within 1 LSB, but back to back the model's reset decision comes 24 codes earlier than in
+its first row, where the circuit's comes 9 codes earlier, most of which is the circuit's first row after
+power-up flipping late. Between its two 90 mV rows the circuit's flips move 0.49 LSB closer (the predicted
+codes 88.88 and 89.37), and the model's 1.52 LSB. The sweeps therefore part their rows with an idle of
+100 cycles (``+gap=100`` of the row testbench), so each converts as a first row does, which is how the
+model bench compares it with the transistors.
