@@ -168,6 +168,18 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - none in the block: density is a rule of the filled chip. The flow bench prints the markers as flow.density_markers and leaves them out of flow.violations, which counts the routing DRC, antenna and every other rule of the deck
      - flow bench
      - 15 density markers left to the chip's fill; every other rule clean
+   * - R24
+     - the reset ramp starts about 3 mV low in the 1.0 V range after its 10-cycle return, so a dark row reads a few codes below 0 in every column
+     - low
+     - none in the design: the offset is common to the array and goes with the black level; the column model carries it (ramp_coupling) and the datasheet states it
+     - ``model`` bench at tt (block runs and four transistor rows); logic bench cases dark_half and dark_full, kept as listed misses
+     - stated; the model agrees with the transistors within 1 LSB (model_agreement)
+   * - R25
+     - the column model's linear buffer lag carries a large row's fall into the next row: its reset decision comes 24 codes early and a 90 mV row reads 1.5 LSB high after a 790 mV row, against 0.5 LSB on the transistors
+     - low
+     - the model sweeps convert each row after 100 idle cycles, as the model bench does; the limit is stated in doc/model.rst
+     - three rows back to back on the whole circuit (``signoff sim runs/long.toml linear_range`` at tt on 0e84f38) against the model on the same pixel levels
+     - stated; codes within 1 LSB of the transistors in all three rows
 
 One claim of the first plan was wrong but harmless. The tail of comp_pre keeps its headroom at the end of a
 dark ramp, because the pair's common source follows the lower gate (INN).
