@@ -174,14 +174,14 @@ DNL, INL and the column fixed pattern come from the real-number column model (``
 ``doc/model.rst``), because a sweep of every code is far too long on transistors. The model takes its
 parameters from block runs of the ramp path and of the extracted core, made at tt by the same commands as
 the ``model`` bench of CI, and that bench holds the model within 1 LSB of the transistors' code (row
-model_agreement below). ``make model-sweeps`` on commit SWEEPCOMMIT swept each range at four swings a code
+model_agreement below). ``make model-sweeps`` on commit f38ed7f swept each range at four swings a code
 (``runs/model_sweeps.md``).
 
 ========= ========== ============= ============= ============= ===============
 range     LSB        highest code  largest DNL   largest INL   missing codes
 ========= ========== ============= ============= ============= ===============
-0.5 V     0.4876 mV  965           0.007 LSB     0.071 LSB     none
-1.0 V     0.9744 mV  970           0.009 LSB     0.050 LSB     none
+0.5 V     0.4876 mV  965           0.015 LSB     0.072 LSB     none
+1.0 V     0.9743 mV  970           0.009 LSB     0.050 LSB     none
 ========= ========== ============= ============= ============= ===============
 
 DNL and INL are end-point figures over the codes from 1 to the highest below the clamp. They rest on the
@@ -196,13 +196,14 @@ ramp's INL, which the block run at tt reads as 0.095 mV over the 1.0 V span (row
 .. image:: model_ramp_inl.png
    :alt: ramp INL from the block run at tt
 
-A dark row reads DARKCODE rather than 0, in every column alike. The reset ramp starts about 3 mV low,
+A dark row reads -4 (0.5 V range) or -3 to -4 (1.0 V range) rather than 0 in the model at tt, in every
+column alike. The reset ramp starts about 3 mV low,
 because its return before the reset ramp lasts only 10 cycles, and so it crosses a few codes late. The
 offset is common to the array and is removed with the sensor's black level.
 
 The fixed-pattern map draws 256 columns from the spread of the extracted core's parameters over 30
 fixed-seed mismatch runs at tt. Each column converts a 0.8 V swing in the 1.0 V range. The codes between
-the two decisions have a sigma of 0.323 LSB over the columns, and the counted codes 0.439 LSB, because
+the two decisions have a sigma of 0.326 LSB over the columns, and the counted codes 0.453 LSB, because
 the counter also rounds each column's reset decision. The specification's column_fpn is the first figure,
 and the fpn bench reads it on the transistors at slow_cold and fast_hot (below).
 

@@ -132,15 +132,15 @@ swings a code for DNL and INL, and draws a 256-column FPN map from the extracted
 fixed seeds (bench model_core_seed). Its summary is ``runs/model_sweeps.md``, and ``make plots`` draws the
 figures below from its records. Every figure in this section comes from the model.
 
-The run of ``make model-sweeps`` recorded in ``runs/model_sweeps.md`` (tree of the commit that adds that
-file) swept 4128 rows a range, each after an idle of 100 cycles, and placed every transition between its
+The run of ``make model-sweeps`` recorded in ``runs/model_sweeps.md`` (on commit f38ed7f, whose col_core has
+ls_down's narrower output) swept 4128 rows a range, each after an idle of 100 cycles, and placed every transition between its
 two rows by the codes between the two flips, which the counter counts with one fixed offset.
 
 ========== ========== ============= ================== ================== ===============
 range      LSB (mV)   highest code  largest DNL (LSB)  largest INL (LSB)  missing codes
 ========== ========== ============= ================== ================== ===============
-0.5 V      0.4876     965           0.007              0.071              0
-1.0 V      0.9744     970           0.009              0.050              0
+0.5 V      0.4876     965           0.015              0.072              0
+1.0 V      0.9743     970           0.009              0.050              0
 ========== ========== ============= ================== ================== ===============
 
 The highest code is 1024 less N_reset, and a larger swing reads 1023. The INL follows the ramp's table.
@@ -154,9 +154,9 @@ table keeps as a step of about 0.07 mV.
 The FPN map draws 256 columns (seed 1) from a normal fit of gain_pix, gain_ramp, inp_pedestal, cmp_trip
 and cmp_delay over the 30 seeds of the extracted core at tt, whose gain ratio has a sigma of 0.038 %.
 Each column converts a 0.8 V swing in the 1.0 V range at four swings a quarter LSB apart. The codes
-between the two flips have a sigma of 0.323 LSB over the columns, the figure that compares with the
+between the two flips have a sigma of 0.326 LSB over the columns, the figure that compares with the
 specification's column FPN (the fpn bench read 0.325 LSB at slow_cold on the extracted core). The mean
-counted code has a sigma of 0.439 LSB, because the counter also quantizes each column's reset decision,
+counted code has a sigma of 0.453 LSB, because the counter also quantizes each column's reset decision,
 and the dither only moves the signal decision.
 
 .. image:: model_fpn.png

@@ -10,8 +10,8 @@ Each range was swept at 4 swings a code from below zero to past the top of the r
 
 | range | LSB (mV) | highest code | largest DNL (LSB) | largest INL (LSB) | missing codes | offset band (LSB) |
 |---|---|---|---|---|---|---|
-| 0.5 V | 0.4876 | 965 | 0.007 | 0.071 | 0 | 0.0854 |
-| 1.0 V | 0.9744 | 970 | 0.009 | 0.050 | 0 | 0.0621 |
+| 0.5 V | 0.4876 | 965 | 0.015 | 0.072 | 0 | 0.0002 |
+| 1.0 V | 0.9743 | 970 | 0.009 | 0.050 | 0 | 0.0004 |
 
 The tables are in runs/model_linearity.csv and runs/model_transfer.csv.
 
@@ -21,11 +21,11 @@ The tables are in runs/model_linearity.csv and runs/model_transfer.csv.
 
 | figure | value |
 |---|---|
-| mean code | 817.74 |
-| code sigma over the columns (LSB) | 0.439 |
-| sigma of the codes between the flips (LSB) | 0.323 |
-| least to greatest code | 816.50 to 819.25 |
-| gain ratio sigma over the seeds | 0.000383 |
+| mean code | 817.73 |
+| code sigma over the columns (LSB) | 0.453 |
+| sigma of the codes between the flips (LSB) | 0.326 |
+| least to greatest code | 816.75 to 819.25 |
+| gain ratio sigma over the seeds | 0.000387 |
 
 The map is in runs/model_fpn.csv.
 
