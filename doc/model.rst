@@ -152,7 +152,7 @@ table keeps as a step of about 0.07 mV.
 .. image:: model_transfer.png
 
 The FPN map draws 256 columns (seed 1) from a normal fit of gain_pix, gain_ramp, inp_pedestal, cmp_trip
-and cmp_delay over the 30 seeds of the extracted core at tt, whose gain ratio has a sigma of 0.038 %.
+and cmp_delay over the 30 seeds of the extracted core at tt, whose gain ratio has a sigma of 0.039 %.
 Each column converts a 0.8 V swing in the 1.0 V range at four swings a quarter LSB apart. The codes
 between the two flips have a sigma of 0.326 LSB over the columns, the figure that compares with the
 specification's column FPN (the fpn bench read 0.325 LSB at slow_cold on the extracted core). The mean
