@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIGS = ("hosramp", "col_core")
 BEGIN = ".. results begin"
 END = ".. results end"
+SAMPLE = re.compile(r"^(\S+) sample \d+$")
 
 # what each bench simulates; signoff's own netlist column says "schematic" whenever an undrawn
 # block shares the deck, even where col_core runs from its extraction
@@ -100,6 +101,23 @@ def value_text(value):
     return f"{value:.3g}"
 
 
+def grouped(values):
+    """Rows as printed, with every corner's mismatch samples joined into one range of least to greatest."""
+    out, samples = [], {}
+    for where, value, unit in values:
+        match = SAMPLE.match(where)
+        if match:
+            corner = f"{match.group(1)}, {{}} samples"
+            if corner not in samples:
+                samples[corner] = []
+                out.append((corner, samples[corner], unit))
+            samples[corner].append(value)
+        else:
+            out.append((where, value_text(value), unit))
+    return [(where.format(len(text)), f"{value_text(min(text))} to {value_text(max(text))}", unit)
+            if isinstance(text, list) else (where, text, unit) for where, text, unit in out]
+
+
 def table(header, lines):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
     rule = " ".join("=" * width for width in widths)
@@ -122,8 +140,8 @@ def results_table(build):
             view = VIEWS.get(bench)
             if view is None:
                 raise ResultsError(f"{config}: no view is known for bench {bench}")
-            for where, value, unit in values[name]:
-                lines.append([name, where, value_text(value), limit_text(row), unit, view])
+            for where, text, unit in grouped(values[name]):
+                lines.append([name, where, text, limit_text(row), unit, view])
             del values[name]
         if values:
             raise ResultsError(f"{config}: values of rows not in the configuration: {', '.join(values)}")

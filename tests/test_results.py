@@ -82,3 +82,15 @@ def test_block_is_replaced_once(tmp_path):
     assert results.replace_block(text, "new") == f"a\n{results.BEGIN}\n\nnew\n\n{results.END}\nb\n"
     with pytest.raises(results.ResultsError):
         results.replace_block("no markers", "new")
+
+
+def test_samples_join_into_least_to_greatest_in_either_order():
+    for order in ([1.99, 2.01, 2.0], [2.01, 1.99, 2.0]):
+        values = [(f"tt sample {index + 1}", value, "ratio") for index, value in enumerate(order)]
+        values.append(("slow_cold sample 1", 1.98, "ratio"))
+        assert results.grouped(values) == [("tt, 3 samples", "1.99 to 2.01", "ratio"),
+                                           ("slow_cold, 1 samples", "1.98 to 1.98", "ratio")]
+
+
+def test_plain_rows_pass_through():
+    assert results.grouped([("tt temp=105", 0.1946, "mV rms")]) == [("tt temp=105", "0.1946", "mV rms")]
