@@ -156,11 +156,12 @@ crossings of a row, so they shift N_reset and cancel in CDS. ``rail_scale`` mult
 resistance (0 gives ideal rails).
 
 When a row flips, 255 columns switch within a few nanoseconds. The first stage of ls_down then
-conducts through while comp_cs's output crosses its threshold, and it is sized long and narrow so
-that the bounce stays at 2.68 mV (tt), 1.72 mV (slow_cold) and 3.60 mV (fast_hot) against a budget of
-8 mV. The code bench's post script measures it as the largest peak-to-peak of the three column rails
-inside the counted windows that it finds from the logic's signals (CI run on c009c0d, col_core
-extracted).
+conducts through while comp_cs's output crosses its threshold, and it is sized long and narrow. Its
+output inverter then raises the 255 cmp lines, and its PMOS is kept narrow so that the edge takes a few
+nanoseconds rather than a fraction of one. The bounce stays at 1.67 mV (tt), 1.15 mV (slow_cold) and
+2.22 mV (fast_hot) against a budget of 8 mV. The code bench's post script measures it as the largest
+peak-to-peak of the three column rails inside the counted windows that it finds from the logic's
+signals (CI run on 50d9974, col_core extracted).
 
 Start-up
 --------
@@ -286,3 +287,19 @@ inp, inn, dp and dn are labelled too, so that a bench can probe them by name eve
 the schematic differ. In the extracted netlist (pex of the same run) the wiring adds 476 fF in all. inp
 sees 6.29 fF to pix and 6.13 fF to ramp beside C1 and C2, and 20.4 fF to inn. The auto-zero loop's phase margin on the extracted core is 95.2 deg at all three
 corners (stab_az in the same run), against 95.5 deg on the schematic in the CI run on a4c46d6.
+
+Model, logic checks and flow
+----------------------------
+
+The column model in ``model/`` is real-number SystemVerilog around the RTL's own sequencer and counter.
+Its ramp, charge sum and comparator take their parameters from block runs of the ramp path and of the
+extracted core at the corner, and the ``model`` bench holds its code within 1 LSB of the transistors' on
+four rows at tt. ``make model-sweeps`` uses it for the DNL, INL and fixed-pattern records that are too long
+for transistors. ``doc/model.rst`` describes it with its limits.
+
+The logic has three checks beside the Icarus tests in ``make test``. The ``logic`` bench runs a
+self-checking testbench around the column model, whose expected codes come from the model's comparator
+against the sequencer's windows and never from the counter, and a reset test that counts every output bit
+left unknown after reset. The ``flow`` bench puts hosramp_ctrl through the kit's stock OpenROAD flow at
+100 MHz with a 5 % derate at the slow and fast libraries, then runs the Icarus testbench's cases on the
+routed netlist and reads the power of one converted row from the routed design.

@@ -5,7 +5,8 @@ The plan was reviewed twice before the first circuits went in, by reading the sp
 and working concrete cases through them by hand, and the first cut was reviewed once it converted at every
 corner. The table keeps every fault found, the fix that went into the design, and the run that shows it.
 R1 to R9 come from the first review of the plan, S1 and S2 from the second, and R10 to R20 from the review
-of the first cut and of the plan that it revised. The states are those of the CI run on c009c0d listed in
+of the first cut and of the plan that it revised, and R21 to R25 from the work on the model, the logic's benches
+and the flow. The states are those of the CI run on 50d9974 listed in
 the README, where col_core is simulated from its extracted layout, unless a row names another run.
 
 .. list-table::
@@ -29,13 +30,13 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - high
      - 20-code offset, N_reset at most 64 at slow_cold, first-stage gain at least 4 (7.4 as built)
      - code prints n_reset and left for both rows
-     - met at every corner (slow_cold 80 mV row: flip at reset code 46.4, 32.7 codes left; first-stage gain 24.9 dB, row first_stage_gain)
+     - met at every corner (slow_cold 80 mV row: flip at reset code 46.5, 32.6 codes left; first-stage gain 24.9 dB, row first_stage_gain)
    * - R3
      - comp_cs swings kick the shared bias, so the ramp loses about 0.06 LSB per flipped column
      - high
      - ramp path on its own filtered bias leg, cascoded comp_cs load, vbp and vbpc decoupled with 100 pF each, an aggregate of 255 columns in the code bench
      - code and code_fs1 with the aggregate column; code prints the ramp's kick at the aggregate flip
-     - met at every corner (kick at most 0.45 LSB, code errors at most 1.00 LSB)
+     - met at every corner (kick at most 0.29 LSB, code errors at most 1.00 LSB)
    * - R4
      - a saturated or sun-lit pixel reads 1024 - N_reset instead of white
      - medium
@@ -47,7 +48,7 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - medium
      - C1 = C2 = 2.0 pF (1333 um2), C3 = 4.0 pF, bench pixel and loads with mm_ok = 0
      - fpn at slow_cold and fast_hot, 30 seeds
-     - met on the extracted core (0.325 LSB at slow_cold, 0.321 at fast_hot)
+     - met on the extracted core (0.316 LSB at slow_cold, 0.317 at fast_hot)
    * - R6
      - slow_cold: 1024 codes span only 0.91 V, so the 1.0 V INL span is not inside the window
      - medium
@@ -89,7 +90,7 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - high
      - C3 on the new col_core pin vss_quiet, which joins the ramp path's ground beside ramp_gen's capacitor; ls_down's first stage 0.6u/3u over 0.3u/3u (4.0 to 7.6 uA peak); whole-circuit benches on the floorplan's rails
      - code and code_fs1 with the rails at every corner; the project's row rail_bounce; the side-by-side runs with ideal rails in doc/design_notes.rst
-     - met at every corner (code errors at most 0.71 LSB, code_fs1 1.00 LSB, bounce at most 3.6 mV)
+     - met at every corner (code errors at most 0.71 LSB, code_fs1 1.00 LSB, bounce at most 2.2 mV)
    * - R11
      - bias_gen's ramp-leg filter settles in about 18 us, not the 3.5 us that its comment implied, and the first row after power-up is not valid
      - low
@@ -149,7 +150,7 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - low
      - the rail bounce is budgeted instead (8 mV at every corner)
      - code at every corner (row rail_bounce); the crossings
-     - met (1.7 to 3.6 mV at the corners on c009c0d; at most 2.3 mV at the crossings on the floorplan's rails since R21)
+     - met (1.1 to 2.2 mV at the corners; at most 2.3 mV at the crossings on the floorplan's rails)
    * - R21
      - ls_down's output PMOS (3u/0.45u) raised the aggregate's 255 cmp lines in under a nanosecond; at four times the rails vddl read 10.2 mV and vss 8.0 mV inside the counted windows, over the 8 mV budget
      - low

@@ -31,8 +31,8 @@ VIEWS = {
     "shared_power": "schematic",
     "model": "model against the whole circuit, core extracted",
     "model_ramp": "model, ramp block on the schematic",
-    "logic": "RTL",
-    "counter": "RTL",
+    "logic": "model and RTL in Icarus",
+    "counter": "RTL in Icarus",
     "flow": "routed logic",
 }
 
@@ -114,7 +114,7 @@ def grouped(values):
             samples[corner].append(value)
         else:
             out.append((where, value_text(value), unit))
-    return [(where.format(len(text)), f"{value_text(min(text))} to {value_text(max(text))}", unit)
+    return [(where.format(len(text)), f"{min(text):.5g} to {max(text):.5g}", unit)
             if isinstance(text, list) else (where, text, unit) for where, text, unit in out]
 
 
@@ -140,6 +140,8 @@ def results_table(build):
             view = VIEWS.get(bench)
             if view is None:
                 raise ResultsError(f"{config}: no view is known for bench {bench}")
+            if config != CONFIGS[0]:
+                view = f"{view} ({config} configuration)"
             for where, text, unit in grouped(values[name]):
                 lines.append([name, where, text, limit_text(row), unit, view])
             del values[name]

@@ -26,8 +26,8 @@ To integrate the column, start from the datasheet, [doc/datasheet.rst](doc/datas
 timing, operating conditions, the electrical characteristics at each corner, power and layout. The design is
 described in [doc/architecture.rst](doc/architecture.rst), the review of the plan and of the
 first cut in [doc/design_review.rst](doc/design_review.rst), the failures met while designing in
-[doc/design_notes.rst](doc/design_notes.rst), and the runs at the corner crossings in
-[doc/crossings.rst](doc/crossings.rst).
+[doc/design_notes.rst](doc/design_notes.rst), the column model in [doc/model.rst](doc/model.rst), and the runs
+at the corner crossings in [doc/crossings.rst](doc/crossings.rst).
 
 ## Getting started
 
@@ -38,44 +38,56 @@ After cloning, with the tools listed under Building and testing on the machine:
 
 ## Results
 
-The figures below were made by the run of `.ci/run` on commit c009c0d, in a fresh clone with an empty HOME,
-whose circuits, benches, layout and logic are those of this tree. col_core (the comparator, its switches
-and C1, C2 and C3, and ls_down) is drawn, and every bench that holds it simulates its extracted netlist
-(capacitance only). bias_gen, ramp_gen, ramp_buf and ls_up are not drawn and run from their schematics, so
-signoff words every row whose bench holds them as met "on the schematic". The view column says what each row
-ran on. The whole-circuit rows run every analog block as transistors with the logic in d_cosim, on the
-floorplan's rails. The comparator noise is an estimate from `.noise` at the decision point, because ngspice
-has no periodic noise analysis.
+The figures below were made by the run of `.ci/run` on commit 50d9974, in a fresh clone with an empty HOME.
+col_core (the comparator, its switches and C1, C2 and C3, and ls_down) is drawn, and every bench that holds
+it simulates its extracted netlist (capacitance only). bias_gen, ramp_gen, ramp_buf and ls_up are not drawn
+and run from their schematics, so signoff words every row whose bench holds them as met "on the
+schematic". The view column says what each row ran on. The whole-circuit rows run every analog block as
+transistors with the logic in d_cosim, on the floorplan's rails. The comparator noise is an estimate from
+`.noise` at the decision point, because ngspice has no periodic noise analysis. The datasheet lists the
+same run row by row and corner by corner.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| code_error_40mV (LSB) | -2 to 2 | 0.08 | 0.54 | 0.33 | whole circuit, col_core extracted |
+| code_error_40mV (LSB) | -2 to 2 | 0.08 | 0.54 | -0.67 | whole circuit, col_core extracted |
 | code_error_80mV (LSB) | -2 to 2 | 0.71 | 0.50 | 0.03 | whole circuit, col_core extracted |
-| reset_crossing_inside (codes) | at least 1 | 50.5 | 48.4 | 52.4 | whole circuit, col_core extracted |
+| reset_crossing_inside (codes) | at least 1 | 50.5 | 48.5 | 52.4 | whole circuit, col_core extracted |
 | code_error_full_range, 1.0 V range, 120 mV (LSB) | -2 to 2 | 1.00 | | | whole circuit, col_core extracted |
-| column_fpn, 30 seeds (LSB rms) | at most 0.5 | | 0.325 | 0.321 | col_core extracted |
-| column_fpn_half_range, stretch (LSB rms) | at most 0.5 | | 0.312 | 0.316 | col_core extracted |
+| column_fpn, 30 seeds (LSB rms) | at most 0.5 | | 0.316 | 0.317 | col_core extracted |
+| column_fpn_half_range, stretch (LSB rms) | at most 0.5 | | 0.309 | 0.307 | col_core extracted |
 | ramp_inl (mV) | at most 1 | 0.028 | 0.006 | 0.075 | schematic |
-| range_ratio, 30 seeds, least to greatest | 1.98 to 2.02 | 1.9945 to 2.0018 | 1.9940 to 2.0024 | 1.9950 to 2.0013 | schematic |
-| comparator_noise, 27 C and 105 C (mV rms) | at most 0.5 | 0.165, 0.194 | | | col_core extracted |
+| range_ratio, 30 seeds, least to greatest | 1.98 to 2.02 | 1.9945 to 2.0018 | 1.9940 to 2.0023 | 1.9950 to 2.0013 | schematic |
+| comparator_noise, 27 C and 105 C (mV rms) | at most 0.5 | 0.165, 0.195 | | | col_core extracted |
 | column_power (uW) | at most 100 | 20.4 | | | col_core extracted |
 | autozero_loop_stability (deg) | at least 60 | 95.2 | 95.2 | 95.2 | col_core extracted |
+| model_agreement (LSB) | -1 to 1 | 1 | | | model against the whole circuit, col_core extracted |
+| logic_bench (failures) | at most 0 | 0 | | | model and RTL in Icarus |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | RTL in Icarus |
+| flow_setup_slack, worse of slow and fast (ns) | at least 0 | 5.96 | | | routed logic |
+| flow_hold_slack, worse of slow and fast (ns) | at least 0 | 0.103 | | | routed logic |
+| flow_violations | at most 0 | 0 | | | routed logic |
+| flow_derate (%) | at least 5 | 5 | | | routed logic |
 | first_stage_gain, own row (dB) | at least 12.04 | 24.0 | 24.9 | 23.4 | col_core extracted |
-| comparator_hysteresis, own row (mV) | -0.25 to 0.25 | 0.035 | 0.046 | 0.054 | col_core extracted |
-| rail_bounce, own row (mV) | at most 8 | 2.7 | 1.7 | 3.6 | whole circuit, col_core extracted |
+| comparator_hysteresis, own row (mV) | -0.25 to 0.25 | 0.050 | 0.038 | 0.065 | col_core extracted |
+| rail_bounce, own row (mV) | at most 8 | 1.67 | 1.15 | 2.22 | whole circuit, col_core extracted |
 | dark_pixel_early_crossing, own row (LSB) | -0.5 to 0.5 | 0 | | | RTL in Icarus |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | |
+| model_ramp_inl, own row (mV) | at most 1 | 0.095 | 0.046 | 0.184 | model, ramp block on the schematic |
+| routed_logic_cases, own row (cases) | at most 0 | 0 | | | routed netlist in Icarus |
+| routed_logic_electrical, own row (violations) | at most 0 | 0 | | | routed logic |
+| shared_power_per_column, own stretch row (uW) | at most 7 | 6.68 | | | schematic |
 
 autozero_loop_stability and first_stage_gain are the rows of `signoff/col_core.toml`, which also passed drc
 (the kit's KLayout deck, no violation), lvs (44 devices and 11 ports) and pex, and caught its three planted
-faults. That run ended in SIGNOFF PASS. hosramp's autozero_loop_stability row read the same figures.
+faults. That run ended in SIGNOFF PASS. `signoff/hosramp.toml` ended in SIGNOFF PASS too, and caught its
+three planted faults: the ramp buffer's n-well tied to vdd fails ramp_inl and, through the column model's
+parameters, model_ramp_inl, and a counter that counts up in the reset window fails logic_bench.
 
-In the same run the code bench printed, for the 80 mV row, a reset flip at code 48.5 (tt), 46.4 (slow_cold)
-and 50.4 (fast_hot), with 44.8, 32.7 and 59.2 codes left in the 256-code signal window, and the ramp's kick
-at the aggregate column's flip was at most 0.45 LSB. The first row of a run reads N_reset 4 to 21 codes
-higher than the second (59.2 at tt, 71.4 at fast_hot), because it starts from the operating point and the
-bias has not settled (see below). The measured LSB of every row lay inside its range's band (0.487 and
-0.975 mV at tt).
+The model bench converted four rows on the transistors and on the model at tt: 929 and 930 at 452 mV in the
+0.5 V range, 931 and 931 at 906 mV in the 1.0 V range, 160 and 161 at 77 mV, and 120 and 120 at 116 mV. The
+codes between the two decisions agree within 0.06 LSB, and the counter's rounding of each decision makes
+the rest. The flow bench put the logic (hosramp_ctrl, 517 cells and 7749 um2) through the stock flow in
+under two minutes, with no routing or DRC violation outside the layer density rules, which the chip's fill
+must meet (15 markers, printed as flow.density_markers).
 
 ### Linear input range
 
@@ -89,7 +101,9 @@ and the product's window, and every bracket held (`runs/linear_range.md`).
 | 0.5 V | 0 to 474 mV | 0 to 430 mV | 0 to 528 mV |
 | 1.0 V | 0 to 952 mV | 0 to 863 mV | 0 to 1061 mV |
 
-A swing beyond the top reads 1023. A 1.0 V swing therefore reads 1023 at tt and slow_cold.
+A swing beyond the top reads 1023. A 1.0 V swing therefore reads 1023 at tt and slow_cold. That run predates
+the narrower output PMOS of ls_down, whose few nanoseconds of extra delay fall equally on both decisions of
+a row.
 
 ### Floorplan and rails
 
@@ -98,7 +112,8 @@ supplies are TopMetal2 straps across the pitch that join their neighbours' by ab
 wide, vddl and vss_quiet 10 um wide. At 0.011 ohm/sq, fed from both ends, the benches give the columns'
 vdd and vss 0.845 ohm each and vddl and vss_quiet 1.69 ohm each (`benches/rails.spice`), shared by the
 column under test and the aggregate of the other 255 columns. The ramp path and the logic have their own
-supplies and grounds of 0.5 ohm each, and the logic's ground meets vss only at the pad.
+supplies and grounds of 0.5 ohm each, and the logic's ground meets vss only at the pad. At four times these
+rails (`make crossings`) the code rows hold and the rail bounce reads 6.45 mV.
 
 ### Power-up
 
@@ -108,12 +123,17 @@ Rows converted in the first 0.35 ms, about 21 rows, are not valid.
 
 ### What is open
 
-What is not built yet stands in `signoff/pending`, which CI prints: the column model and its agreement row
-(and the model figure that the ramp buffer's n-well fault must also move), the logic bench and reset test
-with the counter's planted fault, and the OpenROAD flow. hosramp's run therefore ends in SIGNOFF OPEN. No
-figure of a built part is unmet in CI. Outside CI, the code bench at four times the floorplan's rails
-(`make crossings`) meets the code rows but reads a rail bounce of 10.2 mV against the 8 mV that the row
-rail_bounce budgets for the floorplan's rails, and that miss is listed there too.
+`signoff/pending` is empty, and both configurations end in SIGNOFF PASS. These limits of the present
+design are stated rather than met by a row:
+
+- A dark row reads -4 to -3 codes rather than 0, the same in every column, because the reset ramp starts
+  about 3 mV low after its 10-cycle return. The logic bench keeps its two dark cases as listed misses for
+  that reason (design review R24).
+- The column model exaggerates the memory from one row to the next after a large row (R25), so its sweeps
+  convert each row after an idle.
+- rst_n has no synchroniser in the logic, so the chip must release it synchronously with clk (R22).
+- The bare logic block does not meet the kit's layer density rules, which the chip's fill must meet (R23).
+- Only capacitance is extracted, and the ramp path, bias_gen and ls_up are not drawn.
 
 ## Layout of the repository
 
@@ -134,7 +154,7 @@ rail_bounce budgets for the floorplan's rails, and that miss is listed there too
 ## Building and testing
 
 The tools are those of the machine: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog 13, Python 3
-with NumPy and pytest, KLayout's Python module in `$PYTHON_EXE`, GNU make, the IHP SG13G2 kit under
+with NumPy and pytest (and matplotlib for `make plots`), KLayout's Python module in `$PYTHON_EXE`, GNU make, the IHP SG13G2 kit under
 `PDK_ROOT`, and OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD, Yosys and KLayout on the PATH.
 `make all` builds the two d_cosim images of the logic (`build/rtl/hosramp_w1024.vvp` and
 `hosramp_w256.vvp`) and the Icarus images of the column model, draws col_core (`build/gds/col_core.gds`) with the kit's PCells, extracts it with
@@ -159,6 +179,9 @@ Runs too long for CI are make targets, and their records are committed:
 | `make linear-range` | the whole circuit with the 1024-code window near the top of each range | `runs/linear_range.md` |
 | `make bias-settle` | bias and ramp current from power-up | the bias_gen comment, `doc/architecture.rst` |
 | `make layout-png` | the picture of the layout | `doc/col_core_layout.png` |
+| `make model-sweeps` | the column model's DNL and INL sweeps of both ranges and its 256-column FPN map, from block runs at tt | `runs/model_sweeps.md`, `runs/model_*.csv`, `runs/model_tt.params` |
+| `make plots` | the datasheet's curves from the model sweeps | `doc/model_*.png` |
+| `make datasheet-results RUN="..."` | the datasheet's table of results from the values that the last signoff run left in `build/signoff` | `doc/datasheet.rst` |
 
 ## Sign-off
 
@@ -172,25 +195,32 @@ builds everything, runs `make test` and then `make signoff`.
 
 ## Run time
 
-One run at one corner, ngspice on one thread (`set num_threads=1`), from the start and end times of its run
-folder in the CI run on c009c0d, with other runs beside it on the 8 cores. These are wall times of
-single-threaded runs, so they bound each run's CPU time from above. The plan's targets stand beside them.
+One run at one corner, ngspice on one thread (`set num_threads=1`), from the first and last file times of
+its run folder in the CI run on 50d9974, with other runs beside it on the 8 cores. These are wall times of
+runs that are single-threaded (the flow's on two cores), so they bound each run's CPU time from above. The
+plan's targets stand beside them.
 
 | bench | run time | plan's target |
 |---|---|---|
-| code (tt, slow_cold, fast_hot) | 330 s, 501 s, 336 s | 5 min, missed at slow_cold |
-| code_fs1 (tt) | 163 s | 3 min |
-| fpn (one seed, slow_cold) | 2.0 s | 45 s |
-| fpn_half (one seed, slow_cold) | 1.7 s | 45 s |
-| ramp_inl (tt) | 1.1 s | 1 min |
-| ramp_ratio (one seed, tt) | 0.6 s | 20 s |
-| noise (tt, 27 C) | 4.8 s | 30 s |
-| power (tt) | 1.6 s | 1 min |
+| code (tt, slow_cold, fast_hot) | 457 s, 631 s, 469 s | 5 min, missed at every corner |
+| code_fs1 (tt) | 245 s | 3 min, missed |
+| fpn (one seed, slow_cold) | 2.0 to 3.3 s | 45 s |
+| fpn_half (one seed, slow_cold) | 1.9 to 2.9 s | 45 s |
+| ramp_inl (tt) | 1.3 s | 1 min |
+| ramp_ratio (one seed, tt) | 0.7 to 1.1 s | 20 s |
+| noise (tt, 27 C) | 4.9 s | 30 s |
+| power (tt) | 1.7 s | 1 min |
 | stab_az (tt) | 0.4 s | 30 s |
-| hyst (tt) | 3.4 s | 30 s |
+| hyst (tt) | 4.5 s | 30 s |
+| model (tt: block runs, four transistor rows, the model) | 402 s | 10 min |
+| model_ramp (tt) | 22 s | |
+| logic (both testbenches and the reset test) | 7.2 s | 1 min |
+| flow (stock flow, DRC, routed-netlist cases, power) | 155 s | 10 min |
 
 Most of a whole-circuit run goes into evaluating the transistor models at about 42 timepoints per clock
 period, set by the 200 ps clock edges, and XSPICE forces trtol to 1 whenever a d_cosim device is present
-(see doc/design_notes.rst).
+(see doc/design_notes.rst). The code runs ran beside the model bench's own three transistor runs in this CI
+run. In the CI run on c009c0d, before the model bench ran beside them and before ls_down's output PMOS was
+narrowed, they took 330 s, 501 s and 336 s.
 
-The whole of `.ci/run` took 9 minutes on 8 cores, in a fresh clone with an empty HOME.
+The whole of `.ci/run` took 11 minutes on 8 cores, in a fresh clone with an empty HOME.
