@@ -5,10 +5,9 @@ import re
 
 import numpy as np
 
+from .ramp import CODE_PERIOD, LEAD_CODES
 from .wave import MeasurementError, crossings, first_crossing, value_at
 
-CODE_PERIOD = 10e-9
-LEAD_CODES = 40
 PRE_RAMP_CODES = 60
 INL_STEP = 64
 INL_POINTS = 29
