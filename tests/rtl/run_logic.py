@@ -8,6 +8,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests" / "rtl"))
+
+from run_rtl import known_misses  # noqa: E402
+
 RTL = [ROOT / "rtl" / name for name in ("hosramp_seq.sv", "hosramp_counter.sv", "hosramp_ctrl.sv")]
 MODEL = [ROOT / "model" / name for name in
          ("hosramp_params.sv", "hosramp_ramp.sv", "hosramp_comparator.sv", "hosramp_column.sv")]
@@ -87,13 +91,7 @@ def parse_unknowns(text, scenarios):
 
 
 def read_misses(path):
-    names = set()
-    if path.exists():
-        for line in path.read_text().splitlines():
-            line = line.split("#", 1)[0].strip()
-            if line:
-                names.add(line.split()[0])
-    return names
+    return known_misses(path)
 
 
 def count_failures(results, misses):

@@ -26,14 +26,14 @@ CASES = ("reset_known", "idle_after_reset", "row_timing", "ordinary", "ordinary_
 RESULT = re.compile(r"^RESULT (\S+) (pass|fail)\b(.*)$")
 
 
-def known_misses():
-    if not MISSES.exists():
-        return set()
+def known_misses(path=MISSES):
+    """Case names listed in a misses file, one a line with # comments; none if there is no file."""
     names = set()
-    for line in MISSES.read_text().splitlines():
-        line = line.split("#", 1)[0].strip()
-        if line:
-            names.add(line.split()[0])
+    if path.exists():
+        for line in path.read_text().splitlines():
+            line = line.split("#", 1)[0].strip()
+            if line:
+                names.add(line.split()[0])
     return names
 
 
