@@ -229,9 +229,11 @@ def blocks_only(folder, header, netlist, corner):
     full, half, core = block_params(folder, header, netlist)
     values = model_params.model_values(full, half, core)
     model_params.write_params(folder / "model.params", values, f"column model parameters from block runs at {corner}")
-    for name in ("ramp_slope_full", "ramp_slope_half", "ramp_lag_full", "ramp_lag_half", "ramp_coupling_full",
-                 "ramp_coupling_half", "gain_pix", "gain_ramp", "cmp_trip", "cmp_delay", "cmp_delay_power"):
+    for name in ("ramp_slope_full", "ramp_slope_half", "ramp_lag_full", "ramp_lag_half", "gain_pix", "gain_ramp",
+                 "cmp_trip", "cmp_delay", "cmp_delay_power"):
         report(name, values[name])
+    for name, ramp in (("full", full), ("half", half)):
+        report(f"reset_offset_{name}_lsb", model_params.offset_codes(ramp))
 
 
 def core_only(folder, header, netlist, corner):

@@ -14,9 +14,9 @@ INL_POINTS = 29
 
 # the ramp's cycles in a row, as hosramp_seq counts them
 PRE_START_CYCLE = 10
-RELEASE_CYCLE = 220
-RETURN_CYCLES = 10
-SHORTFALL_CODES = 100
+RELEASE_CYCLE = 200
+DRIFT_CYCLES = 20
+OFFSET_CODES = 100
 LAG_CODES = 64
 
 
@@ -30,7 +30,8 @@ def _rises(time, signal, what):
 
 
 def ramp_params(data, period=CODE_PERIOD, step=INL_STEP, points=INL_POINTS):
-    """Start level, slope, lag, hold step and INL table of one range's ramp.
+    """Start level, slope, lag, hold step and INL table of one range's ramp, with the park level's drift
+    before auto-zero's release and the reset ramp's offset from the signal ramp (V).
 
     The record holds the first row's pre-ramp, its hold, the reset ramp and a signal ramp that runs
     on for at least (points - 1) * step codes from its first counted code.
@@ -66,27 +67,43 @@ def ramp_params(data, period=CODE_PERIOD, step=INL_STEP, points=INL_POINTS):
     hold_step = held - pre_start - slope * PRE_RAMP_CODES * period - np.interp(PRE_RAMP_CODES - LEAD_CODES,
                                                                                codes[::step], inl)
 
-    # The reset ramp follows a return of RETURN_CYCLES, so the follower is still settling from the
-    # held level when it starts, and that ramp runs low by a constant share of what is left.
-    compared = codes[codes <= SHORTFALL_CODES]
+    # park level's move over the last cycles of auto-zero, which a pre-ramp still settling would leave
+    earlier = value_at(time, ramp, pre + (RELEASE_CYCLE - PRE_START_CYCLE - 1 - DRIFT_CYCLES) * period)
+    park_drift = held - earlier
+
+    # reset ramp less signal ramp over their first counted codes
+    compared = codes[codes <= OFFSET_CODES]
     reset = np.interp(reset_ramp + (LEAD_CODES + compared) * period, time, ramp)
-    shortfall = float(np.mean(reset - values[:len(compared)]))
-    left = (held - pre_start) * math.exp(-RETURN_CYCLES * period / lag)
-    coupling = -shortfall / left
-    if not -1.0 < coupling < 1.0:
-        raise MeasurementError(f"the reset ramp starts {shortfall * 1e3:.2f} mV off the signal ramp, a coupling "
-                               f"of {coupling:.3f} onto the integrator")
+    reset_offset = float(np.mean(reset - values[:len(compared)]))
 
     return {
         "ramp_start": start,
         "slope": slope,
         "lag": lag,
         "hold_step": float(hold_step),
-        "coupling": coupling,
-        "shortfall": shortfall,
+        "reset_offset": reset_offset,
+        "park_drift": float(park_drift),
         "inl": [float(value) for value in inl],
     }
 
+
+
+def offset_codes(ramp, period=CODE_PERIOD):
+    """The reset ramp less the signal ramp in codes of the range, as a dark pixel reads it."""
+    return ramp["reset_offset"] / (ramp["slope"] * period)
+
+
+def park_codes(ramp, period=CODE_PERIOD):
+    """The park level's drift over the last cycles of auto-zero, in codes of the range."""
+    return ramp["park_drift"] / (ramp["slope"] * period)
+
+
+def largest(values):
+    """The value of largest size, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no value to pick from")
+    return max(values, key=abs)
 
 
 # column core
@@ -190,7 +207,6 @@ def ramp_model_values(full, half, time_step=1e-9):
         values[f"ramp_slope_{name}"] = ramp["slope"]
         values[f"ramp_lag_{name}"] = ramp["lag"]
         values[f"ramp_hold_step_{name}"] = ramp["hold_step"]
-        values[f"ramp_coupling_{name}"] = ramp["coupling"]
     for name, ramp in (("full", full), ("half", half)):
         for index, value in enumerate(ramp["inl"]):
             values[f"ramp_inl_{name}_{index * INL_STEP}"] = value

@@ -82,7 +82,11 @@ def main():
         report("span_mv", span)
         report("codes", count)
         report("slope_mv_us", blocks["full"]["slope"] * 1e-3)
-        report("coupling", blocks["full"]["coupling"])
+        for name, block in blocks.items():
+            report(f"reset_offset_{name}_lsb", model_params.offset_codes(block))
+            report(f"park_drift_{name}_lsb", model_params.park_codes(block))
+        report("reset_offset_lsb", model_params.largest(model_params.offset_codes(block) for block in blocks.values()))
+        report("park_drift_lsb", model_params.largest(model_params.park_codes(block) for block in blocks.values()))
     except MeasurementError as error:
         print(f"model_ramp: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ module hosramp_ramp (
   localparam int MAX_POINTS = 1025;
 
   real time_step, ramp_start, slope_full, slope_half;
-  real lag_full, lag_half, hold_full, hold_half, coupling_full, coupling_half;
+  real lag_full, lag_half, hold_full, hold_half;
   int inl_step, inl_points;
   real inl_full[MAX_POINTS], inl_half[MAX_POINTS];
 
@@ -31,8 +31,6 @@ module hosramp_ramp (
     lag_half = param("ramp_lag_half");
     hold_full = param("ramp_hold_step_full");
     hold_half = param("ramp_hold_step_half");
-    coupling_full = param("ramp_coupling_full");
-    coupling_half = param("ramp_coupling_half");
     inl_step = int'(param("ramp_inl_step"));
     inl_points = int'(param("ramp_inl_points"));
     if (time_step <= 0 || time_step > 2.5e-9) $fatal(1, "model: time_step %g s out of range", time_step);
@@ -83,10 +81,7 @@ module hosramp_ramp (
       slope = 0.0;
       if (ramp_rst) charge = 0.0;
       else if (ramp_en) begin
-        if (!enabled) begin
-          full = rng;
-          charge -= (full ? coupling_full : coupling_half) * (line - charge);
-        end
+        if (!enabled) full = rng;
         slope = full ? slope_full : slope_half;
       end else if (enabled) charge += full ? hold_full : hold_half;
       enabled = ramp_en && !ramp_rst;

@@ -28,7 +28,7 @@ module hosramp_seq #(
   // row timing in cycles from the row's start
   localparam int PRE_START = 10;
   localparam int AZ_START = 70;
-  localparam int RELEASE_START = 190;
+  localparam int RELEASE_START = 200;
   localparam int RETURN_START = 210;
   localparam int RESET_RAMP_START = 250;
   localparam int RESET_WINDOW_START = 290;

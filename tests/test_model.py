@@ -15,12 +15,12 @@ PERIOD = model_params.CODE_PERIOD
 # ramp block run, built from the model's own equations
 
 START, SLOPE, LAG = 0.76, 97.5e3, 65e-9
-HOLD_STEP, SHORTFALL = -1.3e-3, -3.2e-3
+HOLD_STEP, OFFSET = -1.3e-3, -0.4e-3
 BOW = 2e-3
 T0 = 85.2e-9
 
 
-def ramp_record(bow=BOW, lag=LAG, step=2e-9):
+def ramp_record(bow=BOW, lag=LAG, step=2e-9, offset=OFFSET, drift=0.0):
     codes = (model_params.INL_POINTS - 1) * model_params.INL_STEP
     stop = T0 + (628 + 40 + codes + 10) * PERIOD
     t = np.arange(0.0, stop, step)
@@ -35,12 +35,13 @@ def ramp_record(bow=BOW, lag=LAG, step=2e-9):
 
     pre = (cycle >= 10) & (cycle < 70)
     ramp[pre] = START + lagged((cycle[pre] - 10) * PERIOD)
-    held = (cycle >= 70) & (cycle < 240)
-    ramp[held] = START + SLOPE * 60 * PERIOD + HOLD_STEP
-    returning = (cycle >= 240) & (cycle < 250)
-    ramp[returning] = START + (SLOPE * 60 * PERIOD + HOLD_STEP) * np.exp(-(cycle[returning] - 240) * PERIOD / lag)
+    held = (cycle >= 70) & (cycle < 210)
+    park = SLOPE * 60 * PERIOD + HOLD_STEP
+    ramp[held] = START + park + drift * np.clip((cycle[held] - 179) / 20, 0, 1)
+    returning = (cycle >= 210) & (cycle < 250)
+    ramp[returning] = START + (park + drift) * np.exp(-(cycle[returning] - 210) * PERIOD / lag)
     reset = (cycle >= 250) & (cycle < 418)
-    ramp[reset] = START + SHORTFALL + lagged((cycle[reset] - 250) * PERIOD)
+    ramp[reset] = START + offset + lagged((cycle[reset] - 250) * PERIOD)
     signal = cycle >= 628
     since = (cycle[signal] - 628) * PERIOD
     ramp[signal] = START + lagged(since) + bow * (np.clip(since / PERIOD - 40, 0, None) / codes) ** 2
@@ -53,10 +54,35 @@ def test_ramp_params_recover_the_ramp():
     assert found["slope"] == pytest.approx(SLOPE + BOW / ((model_params.INL_POINTS - 1) * model_params.INL_STEP
                                                            * PERIOD), rel=2e-3)
     assert found["lag"] == pytest.approx(LAG, rel=0.05)
-    assert found["shortfall"] == pytest.approx(SHORTFALL, rel=0.02)
-    left = (SLOPE * 60 * PERIOD + HOLD_STEP) * math.exp(-10 * PERIOD / found["lag"])
-    assert found["coupling"] == pytest.approx(-SHORTFALL / left, rel=0.02)
+    assert found["reset_offset"] == pytest.approx(OFFSET, rel=0.02)
+    assert found["park_drift"] == pytest.approx(0.0, abs=1e-9)
     assert found["hold_step"] == pytest.approx(HOLD_STEP, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3])
+def test_reset_offset_keeps_its_sign_in_codes(offset):
+    found = model_params.ramp_params(ramp_record(offset=offset))
+    assert model_params.offset_codes(found) == pytest.approx(offset / (found["slope"] * PERIOD), rel=0.02)
+    assert math.copysign(1, model_params.offset_codes(found)) == math.copysign(1, offset)
+
+
+@pytest.mark.parametrize("drift", [0.2e-3, -0.2e-3])
+def test_park_drift_before_release(drift):
+    found = model_params.ramp_params(ramp_record(drift=drift))
+    assert found["park_drift"] == pytest.approx(drift, rel=0.05)
+    assert model_params.park_codes(found) == pytest.approx(drift / (found["slope"] * PERIOD), rel=0.05)
+    assert found["hold_step"] == pytest.approx(HOLD_STEP + drift, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("values, pick", [((0.3, -0.5), -0.5), ((-0.5, 0.3), -0.5), ((0.6, -0.2), 0.6),
+                                          ((-0.2, 0.6), 0.6)])
+def test_largest_keeps_the_sign(values, pick):
+    assert model_params.largest(values) == pick
+
+
+def test_largest_needs_a_value():
+    with pytest.raises(MeasurementError, match="no value"):
+        model_params.largest([])
 
 
 def test_ramp_table_rebuilds_the_ramp_at_its_points():

@@ -178,7 +178,7 @@ module tb_hosramp;
     int cycle;
     bit ok;
     // az ramp_rst ramp_en tx_win valid, from each change
-    want = '{"10:10100", "70:10000", "190:00000", "210:01000", "250:00100", "418:01000",
+    want = '{"10:10100", "70:10000", "200:00000", "210:01000", "250:00100", "418:01000",
              "428:01010", "628:00100", $sformatf("%0d:01001", RESULT_CYCLE),
              $sformatf("%0d:11000", ROW_CYCLES)};
     trace.delete();

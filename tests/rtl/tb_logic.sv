@@ -14,6 +14,7 @@ module tb_logic;
   localparam int RESULT_CYCLE = 668 + SIGNAL_CODES;
   localparam int ROW_CYCLES = RESULT_CYCLE + 8;
   localparam int WHITE = 1023;
+  localparam int DARK_BAND = 1;
   localparam int HISTORY = 4096;
   `include "sync_latency.svh"
 
@@ -280,7 +281,7 @@ module tb_logic;
     ok = row_ok(range_value);
     case (kind)
       BOTH: ok &= signal_count > 0 && reset_count > 0;
-      DARK: ok &= got >= -1 && got <= 1;
+      DARK: ok &= want >= -DARK_BAND && want <= DARK_BAND;
       NEGATIVE: ok &= got < 0 && signal_count > 0;
       EARLY: ok &= signal_count == 0 && got == -reset_count;
       SATURATED: ok &= signal_count < 0 && reset_count > 0 && got == WHITE;
