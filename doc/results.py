@@ -26,6 +26,7 @@ VIEWS = {
     "power": "core extracted",
     "stab_az": "core extracted",
     "hyst": "core extracted",
+    "az_settle": "core extracted",
     "ramp_inl": "schematic",
     "ramp_ratio": "schematic",
     "shared_power": "schematic",
