@@ -14,9 +14,9 @@ az_settle: column core's auto-zero after a bright and a dark row, released at cy
 .param late = 1200
 
 * Stored level read half a cycle before each release, referred to the pixel by the charge-sum gain
-* C1/(C1 + C2 + about 0.1 pF) and to LSB of the 0.5 V range. Read after the release, it would
-* carry the first stage's kickback, which follows the sign of a residual of a few uV and is undone
-* at the crossing.
+* C1/(C1 + C2 + about 0.1 pF) and to LSB of the 0.5 V range. Read 30 cycles after the release
+* instead, it also carries the first stage's kickback onto the floating INP, which follows the
+* stage's output and so the residual's sign; at a crossing the stage is balanced again.
 .param before = 0.5
 .param gain_pix = 0.488
 .param lsb_half = {0.5/1024}
