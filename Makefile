@@ -42,14 +42,19 @@ $(BUILD)/model/ramp.vvp: model/hosramp_params.sv model/hosramp_ramp.sv model/hos
 # col_core drawn with the kit's PCells, in the klayout module of PYTHON_EXE
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name the Python that has the klayout module))
 LAYOUT_GDS := $(BUILD)/gds/col_core.gds
+TILE_GDS := $(BUILD)/gds/col_array3.gds
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(TILE_GDS)
 
 # The kit's PCell library writes and deletes its preprocessed modules under TMPDIR, so two builds at
 # once (the faults' copies) race on the same files. Each tree gets a TMPDIR of its own.
 $(LAYOUT_GDS): layout/col_core.py
 	mkdir -p $(@D) $(BUILD)/tmp
 	TMPDIR=$(abspath $(BUILD))/tmp PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/col_core.py --output $@
+
+# three abutted columns, for the coupling between neighbours
+$(TILE_GDS): layout/col_array3.py $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) layout/col_array3.py $(LAYOUT_GDS) --output $@
 
 layout-png: $(LAYOUT_GDS) layout/png.py
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/png.py $(LAYOUT_GDS) doc/col_core_layout.png
