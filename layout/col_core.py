@@ -124,15 +124,17 @@ class Core:
         self.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def stub(self, device, terminal, y):
-        """A Metal1 stub from a device's strip or gate pad to a Metal2 track at y; returns its x."""
+    def stub(self, device, terminal, y, via=True):
+        """A Metal1 stub from a device's strip or gate pad to a Metal2 track at y; returns its x.
+        A stub that meets another device's stub on the same via leaves its via out."""
         x = device[terminal]
         if terminal == "gate":
             start = device["pad"]
         else:
             start = device["top"] if y > device["top"] else device["bottom"]
         self.vwire("Metal1", x, start, y + (0.145 if y > start else -0.145), STUB)
-        self.via1(x, y)
+        if via:
+            self.via1(x, y)
         return x
 
     def tap(self, device, terminal, y_rail):
@@ -229,10 +231,10 @@ def draw_vdd_row(core):
     mc2 = core.mos("pmos", 4.0, 1.0, mt2["right"] - 0.15, row)
     mp2 = core.mos("pmos", 4.0, 1.0, mp1["right"] - 0.15, row)
     implants(core, [mt1, mt2, mp1, lsp1, mc1, mc2, mp2], "pmos")
-    xt = [core.stub(device, side, a) for device, side in ((mt1, "right"), (mt2, "right"), (mc1, "left"),
-                                                          (mc2, "left"))]
-    core.track(a, xt)
-    core.track(a, [core.stub(mp1, "right", a), core.stub(mp2, "left", a)])
+    for cascode in (mc1, mc2, mp2):
+        core.stub(cascode, "left", a, via=False)
+    core.track(a, [core.stub(mt1, "right", a), core.stub(mt2, "right", a)])
+    core.track(a, [core.stub(mp1, "right", a)])
     core.track(a, [core.stub(lsp1, "right", a), DROP_X["mid"]])
     for device in (mt1, mt2, mp1):
         core.stub(device, "gate", vbp)
@@ -289,7 +291,7 @@ def draw_nmos(core, bottom):
     for k, net in enumerate(["dp", "dn", "dn", "dp"]):
         device = diode[k]
         side = "right" if k < 2 else "left"
-        xs[net].append(core.stub(device, side, y[net]))
+        core.stub(device, side, y[net], via=False)
         core.box("Metal1", min(device["gate"], device[side]) - 0.08, device["pad"],
                  max(device["gate"], device[side]) + 0.08, device["pad"] + 0.25)
     for net in ("dp", "dn"):
