@@ -56,8 +56,10 @@ $(LAYOUT_GDS): layout/col_core.py
 $(TILE_GDS): layout/col_array3.py $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) layout/col_array3.py $(LAYOUT_GDS) --output $@
 
-layout-png: $(LAYOUT_GDS) layout/png.py
+layout-png: $(LAYOUT_GDS) $(TILE_GDS) layout/png.py
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/png.py $(LAYOUT_GDS) doc/col_core_layout.png
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(KLAYOUT_PYTHON) layout/png.py $(TILE_GDS) doc/col_array3_edge.png \
+		--cell col_array3 --window 14,70,34,130
 
 # aggregate column of the whole-circuit benches, from the extracted core like the column under test
 COLUMN_CELLS := spice/col_core.spice spice/comp_pre.spice spice/comp_cs.spice spice/ls_down.spice

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of col_core: the whole column beside two of its parts at full scale."""
+"""Picture of col_core: the whole column beside two of its parts at full scale, or one window of a cell."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("gds")
 parser.add_argument("png")
 parser.add_argument("--cell", default="col_core")
+parser.add_argument("--window", help="x0,y0,x1,y1 in um: draw only this part of the cell, at full scale")
 parser.add_argument("--scale", type=float, default=8.0, help="pixels per um of the full-scale parts")
 args = parser.parse_args()
 
@@ -18,18 +19,23 @@ layout = db.Layout()
 layout.read(args.gds)
 core = layout.cell(args.cell)
 whole = core.dbbox()
-
-# the comparator and straps at the bottom, and the foot of the capacitor array above them
-height = 92.0
-parts = [db.DBox(whole.left, 0.0, whole.right, height), db.DBox(whole.left, 78.0, whole.right, 78.0 + height)]
 sheet = layout.create_cell("sheet")
-shrink = height / whole.height()
-sheet.insert(db.DCellInstArray(core.cell_index(), db.DCplxTrans(shrink, 0, False, 0, 0)))
-x = whole.width() * shrink + 4.0
-for part in parts:
+
+if args.window:
+    part = db.DBox(*(float(value) for value in args.window.split(",")))
     clipped = layout.cell(layout.clip(core.cell_index(), part))
-    sheet.insert(db.DCellInstArray(clipped.cell_index(), db.DTrans(x - part.left, -part.bottom)))
-    x += part.width() + 4.0
+    sheet.insert(db.DCellInstArray(clipped.cell_index(), db.DTrans(-part.left, -part.bottom)))
+else:
+    # the comparator and straps at the bottom, and the ramp line, the landings and the array's foot
+    height = 92.0
+    parts = [db.DBox(whole.left, 0.0, whole.right, height), db.DBox(whole.left, 70.0, whole.right, 70.0 + height)]
+    shrink = height / whole.height()
+    sheet.insert(db.DCellInstArray(core.cell_index(), db.DCplxTrans(shrink, 0, False, 0, 0)))
+    x = whole.width() * shrink + 4.0
+    for part in parts:
+        clipped = layout.cell(layout.clip(core.cell_index(), part))
+        sheet.insert(db.DCellInstArray(clipped.cell_index(), db.DTrans(x - part.left, -part.bottom)))
+        x += part.width() + 4.0
 
 view = lay.LayoutView()
 view.show_layout(layout, False)
