@@ -433,7 +433,9 @@ def draw(core):
     ring_top = pair_top + 1.25
     guard_ring(core, ring_bottom, ring_top)
 
-    # inp and inn come down from the array on TopMetal2 and drop to Metal3 above the ramp line
+    # inp and inn come down from the array on TopMetal2 and drop to Metal3 above the ramp line; the
+    # landings' TopMetal1 pads keep the TopMetal1 space (1.64 um) and 0.2 um more from the ramp line below
+    # and from the first top plate above
     landing = RAMP[1] + 1.64 + 0.95 + 0.2
     array_bottom = landing + 0.95 + 1.64 - 0.28 + 0.2
     array_top, centres = draw_array(core, array_bottom)
