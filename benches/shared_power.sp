@@ -9,7 +9,7 @@ IREF vref iref 2u
 * row controls as the sequencer drives them, 1.0 V range, 1024-code signal window
 .param cycle = 10n
 VRST rst_src 0 PWL(0 {vdd} {10*cycle} {vdd} {10*cycle + 1n} 0
-+ {240*cycle} 0 {240*cycle + 1n} {vdd} {250*cycle} {vdd} {250*cycle + 1n} 0
++ {210*cycle} 0 {210*cycle + 1n} {vdd} {250*cycle} {vdd} {250*cycle + 1n} 0
 + {418*cycle} 0 {418*cycle + 1n} {vdd} {628*cycle} {vdd} {628*cycle + 1n} 0
 + {1692*cycle} 0 {1692*cycle + 1n} {vdd})
 VEN en_src 0 PWL(0 0 {10*cycle} 0 {10*cycle + 1n} {vdd} {70*cycle} {vdd} {70*cycle + 1n} 0
