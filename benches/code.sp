@@ -1,4 +1,4 @@
-hosramp whole circuit, 0.5 V range, rows of 40 mV and 80 mV
+hosramp whole circuit, 0.5 V range, rows of 40 mV and 80 mV and a dark row, far and near column
 .include $ROOT/benches/whole_circuit.spice
 .model hosramp_logic_model d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/hosramp_w256.vvp"]
 
@@ -6,6 +6,7 @@ hosramp whole circuit, 0.5 V range, rows of 40 mV and 80 mV
 .param row1 = 90n
 .param row = 9.32u
 .param row2 = {row1 + row}
+.param row3 = {row1 + 2*row}
 .param cycle = 10n
 .param fd_reset = 2.7
 .param sf_gain = 0.85
@@ -14,24 +15,28 @@ hosramp whole circuit, 0.5 V range, rows of 40 mV and 80 mV
 * 0.5 V range
 Vrange range_src 0 0
 
-* pixel: 40 mV in the first row, 80 mV in the second, transferred inside tx_win
+* pixel of both tested columns: 40 mV in the first row, 80 mV in the second, transferred inside
+* tx_win, and dark in the third, a settled row
 Vfd fd_src 0 PWL(0 {fd_reset}
 + {row1 + 480*cycle} {fd_reset} {row1 + 490*cycle} {fd_reset - 40m/sf_gain}
 + {row2 + 2*cycle} {fd_reset - 40m/sf_gain} {row2 + 6*cycle} {fd_reset}
-+ {row2 + 480*cycle} {fd_reset} {row2 + 490*cycle} {fd_reset - 80m/sf_gain})
++ {row2 + 480*cycle} {fd_reset} {row2 + 490*cycle} {fd_reset - 80m/sf_gain}
++ {row3 + 2*cycle} {fd_reset - 80m/sf_gain} {row3 + 6*cycle} {fd_reset})
 
-* aggregate: 2 codes up after release, so it flips first; 40 mV in the first row, dark in the second
+* aggregate: 2 codes up after release, so it flips first; 40 mV in the first row, dark in the others
 Vagg agg_src 0 PWL(0 1.5
 + {row1 + 228*cycle} 1.5 {row1 + 230*cycle} {1.5 + 2*lsb}
 + {row1 + 480*cycle} {1.5 + 2*lsb} {row1 + 490*cycle} {1.5 + 2*lsb - 40m}
 + {row2 + 2*cycle} {1.5 + 2*lsb - 40m} {row2 + 6*cycle} 1.5
-+ {row2 + 228*cycle} 1.5 {row2 + 230*cycle} {1.5 + 2*lsb})
++ {row2 + 228*cycle} 1.5 {row2 + 230*cycle} {1.5 + 2*lsb}
++ {row3 + 2*cycle} {1.5 + 2*lsb} {row3 + 6*cycle} 1.5
++ {row3 + 228*cycle} 1.5 {row3 + 230*cycle} {1.5 + 2*lsb})
 
 .control
-save time ramp pix az ramp_en clk cmp valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdd_col vddl_col vss_col
-tran 1n 19.4u 0 5n
+save time ramp pix az ramp_en clk cmp cmp_near valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdd_col vddl_col vss_col
+tran 1n 28.7u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata code.txt ramp pix az ramp_en clk cmp valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdd_col vddl_col vss_col
+wrdata code.txt ramp pix az ramp_en clk cmp cmp_near valid agg_cmp code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdd_col vddl_col vss_col
 .endc
 .end

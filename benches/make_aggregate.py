@@ -1,13 +1,23 @@
 #!/usr/bin/env python3
-"""Write the code bench's aggregate column: a subcircuit copy, every device 255 times as wide.
+"""Write the aggregate columns of the whole-circuit benches: subcircuit copies, every device N times as wide.
 
-The source is a schematic or the flat extracted netlist of a drawn cell, whose wiring comes as C elements."""
+The source is a schematic or the flat extracted netlist of a drawn cell, whose wiring comes as C elements.
+Two copies are written: the other 255 columns on one ramp node, and the 254 columns beside the near and the
+far column with the ramp split into groups along the ramp line."""
 
 import argparse
 import re
 import sys
 
 SCALE = 255
+
+# The 254 columns between the near and the far one, in eight groups along the ramp line. Only
+# capacitors touch the ramp in the top cell, so each group carries its share of them on a pin of its
+# own while the transistors stay one copy.
+LINE_SCALE = 254
+LINE_NET = "ramp"
+LINE_GROUPS = (32, 32, 32, 32, 32, 32, 31, 31)
+CAPACITOR_MODELS = {"cap_cmim", "cparasitic"}
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 
 
@@ -61,18 +71,18 @@ def scale_value(text, factor):
     return f"{float(match.group(1)) * factor:.6g}{match.group(2)}"
 
 
-def scale_capacitor(fields, line):
+def scale_capacitor(fields, line, scale):
     """An extracted wiring capacitor, C name node node value."""
     if len(fields) != 4 or any("=" in field for field in fields):
         raise AggregateError(f"can't read the capacitor {line!r}")
-    return " ".join(fields[:3] + [scale_value(fields[3], SCALE)])
+    return " ".join(fields[:3] + [scale_value(fields[3], scale)])
 
 
-def scale_instance(line, own_names):
+def scale_instance(line, own_names, scale=SCALE):
     """One instance line of the aggregate: kit devices scaled, own cells renamed."""
     fields = line.split()
     if fields[0].upper().startswith("C"):
-        return scale_capacitor(fields, line)
+        return scale_capacitor(fields, line, scale)
     if not fields[0].upper().startswith("X"):
         raise AggregateError(f"only subcircuit instances and capacitors are expected: {line!r}")
     params = [field for field in fields[1:] if "=" in field]
@@ -81,24 +91,58 @@ def scale_instance(line, own_names):
     nodes = nodes_and_model[:-1]
 
     if model in own_names:
-        return " ".join([fields[0]] + nodes + [model + f"_x{SCALE}"] + params)
+        return " ".join([fields[0]] + nodes + [model + f"_x{scale}"] + params)
 
     values = dict(param.split("=", 1) for param in params)
     if model in MOS:
-        multiple = float(values.pop("m", "1")) * SCALE
+        multiple = float(values.pop("m", "1")) * scale
         values["m"] = f"{multiple:g}"
         values["mm_ok"] = "0"
     elif model == "cap_cmim":
-        values["w"] = scale_value(values.get("w", "7u"), SCALE)
+        values["w"] = scale_value(values.get("w", "7u"), scale)
         values["mm_ok"] = "0"
     elif model == "cparasitic":
-        values["c"] = scale_value(values["c"], SCALE)
+        values["c"] = scale_value(values["c"], scale)
     else:
         raise AggregateError(f"no rule to widen {model} in {line!r}")
     return " ".join([fields[0]] + nodes + [model] + [f"{key}={value}" for key, value in values.items()])
 
 
-def aggregate(texts, top):
+def instance_nodes(line, own_names):
+    """Nodes of an instance line, and whether it is a capacitor."""
+    fields = line.split()
+    if fields[0].upper().startswith("C"):
+        return fields[1:3], True
+    named = [field for field in fields[1:] if "=" not in field]
+    return named[:-1], named[-1] in CAPACITOR_MODELS and named[-1] not in own_names
+
+
+def split_line(body, net, groups, own_names):
+    """The top cell's lines with every capacitor on net repeated once a group, on pins net_1, net_2, ..."""
+    out = []
+    for line in body:
+        nodes, capacitor = instance_nodes(line, own_names)
+        if net not in nodes:
+            out.append(scale_instance(line, own_names, sum(groups)))
+            continue
+        if not capacitor:
+            raise AggregateError(f"{net} reaches more than capacitors, so it can't be split: {line!r}")
+        for index, count in enumerate(groups, start=1):
+            fields = scale_instance(line, own_names, count).split()
+            fields[0] = f"{fields[0]}_{index}"
+            fields = [f"{net}_{index}" if field == net else field for field in fields]
+            out.append(" ".join(fields))
+    return out
+
+
+def aggregate(texts, top, scale=SCALE, split=None):
+    """The aggregate of top, every device scale times as wide.
+
+    split = (net, group sizes) spreads the top cell's capacitors on net over one pin a group; the
+    sizes then add up to the scale.
+    """
+    if split is not None and sum(split[1]) != scale:
+        raise AggregateError(f"groups of {list(split[1])} columns do not add up to {scale}")
     cells = {}
     for text in texts:
         cells.update(subcircuits(text))
@@ -117,15 +161,25 @@ def aggregate(texts, top):
         needed.append(name)
 
     visit(top)
-    out = [f"* generated by benches/make_aggregate.py: {top} with every device {SCALE} times as wide, mm_ok=0"]
+    out = [f"* generated by benches/make_aggregate.py: {top} with every device {scale} times as wide, mm_ok=0"]
     for name in needed:
         header, body = cells[name]
         params = [field for field in header[2:] if "=" in field]
         if params:
             raise AggregateError(f"{name} has parameters, which the aggregate does not scale")
-        out.append(" ".join([".subckt", f"{name}_x{SCALE}"] + header[2:]))
-        out.extend(scale_instance(line, cells) for line in body)
-        out.append(f".ends {name}_x{SCALE}")
+        pins = header[2:]
+        if name == top and split is not None:
+            net, groups = split
+            if net not in pins:
+                raise AggregateError(f"{top} has no pin {net} to split")
+            at = pins.index(net)
+            pins = pins[:at] + [f"{net}_{index}" for index in range(1, len(groups) + 1)] + pins[at + 1:]
+            lines = split_line(body, net, groups, cells)
+        else:
+            lines = [scale_instance(line, cells, scale) for line in body]
+        out.append(" ".join([".subckt", f"{name}_x{scale}"] + pins))
+        out.extend(lines)
+        out.append(f".ends {name}_x{scale}")
         out.append("")
     return "\n".join(out)
 
@@ -141,7 +195,7 @@ def main(argv=None):
         with open(path) as handle:
             texts.append(handle.read())
     try:
-        result = aggregate(texts, args.top)
+        result = aggregate(texts, args.top) + "\n" + aggregate(texts, args.top, LINE_SCALE, (LINE_NET, LINE_GROUPS))
     except AggregateError as error:
         print(f"make_aggregate: {error}", file=sys.stderr)
         return 1

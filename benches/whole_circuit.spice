@@ -1,7 +1,9 @@
-* whole column ADC: shared ramp path, one column, the aggregate of 255 columns, level shifters and logic
+* whole column ADC: shared ramp path, the far column under test, the near column, the aggregate of the
+* other 254 columns along the ramp line, level shifters and logic
 * The deck defines the stimulus: vfd (floating diffusion), vagg (aggregate line), range_sel and the logic model.
 .include $ROOT/spice/col_core.spice
 .include $ROOT/build/bench/col_agg.spice
+.include $ROOT/benches/ramp_load.spice
 .include $ROOT/benches/pixel.spice
 .include $ROOT/benches/logic_if.spice
 .include $ROOT/benches/rails.spice
@@ -30,8 +32,34 @@ Rlogic_vss 0 vss_logic {r_logic_vss}
 * shared ramp path
 Xbias vdd_ramp vss_ramp iref vbr vbrc vbp vbpc bias_gen
 Xramp_gen vdd_ramp vss_ramp vbr vbrc rng ramp_en ramp_rst vrc ramp_gen
-Xramp_buf vdd_ramp vss_ramp vbr vbrc vrc ramp ramp_buf
-Xramp_wire ramp vss_col cparasitic c=14p
+Xramp_buf vdd_ramp vss_ramp vbr vbrc vrc ramp_out ramp_buf
+
+* Ramp line from the buffer at column 0 to column 255, one tap a column position (i + 0.5 columns
+* of line for column i). The near column is column 0 and the column under test column 255. The
+* aggregate's eight groups sit at their centres, which keeps the far column's Elmore delay and first
+* pole within 0.4% of a ladder of every column.
+Rline0 ramp_out ramp_near {0.5*ramp_column_r}
+Rline1 ramp_near ramp_a1 {16.5*ramp_column_r}
+Rline2 ramp_a1 ramp_a2 {32*ramp_column_r}
+Rline3 ramp_a2 ramp_a3 {32*ramp_column_r}
+Rline4 ramp_a3 ramp_a4 {32*ramp_column_r}
+Rline5 ramp_a4 ramp_a5 {32*ramp_column_r}
+Rline6 ramp_a5 ramp_a6 {32*ramp_column_r}
+Rline7 ramp_a6 ramp_a7 {31.5*ramp_column_r}
+Rline8 ramp_a7 ramp_a8 {31*ramp_column_r}
+Rline9 ramp_a8 ramp {16*ramp_column_r}
+
+* the line's own capacitance at each tap, returning to the columns' vss
+Xline_near ramp_near vss_col cparasitic c={ramp_line_c}
+Xline_a1 ramp_a1 vss_col cparasitic c={32*ramp_line_c}
+Xline_a2 ramp_a2 vss_col cparasitic c={32*ramp_line_c}
+Xline_a3 ramp_a3 vss_col cparasitic c={32*ramp_line_c}
+Xline_a4 ramp_a4 vss_col cparasitic c={32*ramp_line_c}
+Xline_a5 ramp_a5 vss_col cparasitic c={32*ramp_line_c}
+Xline_a6 ramp_a6 vss_col cparasitic c={32*ramp_line_c}
+Xline_a7 ramp_a7 vss_col cparasitic c={31*ramp_line_c}
+Xline_a8 ramp_a8 vss_col cparasitic c={31*ramp_line_c}
+Xline_far ramp vss_col cparasitic c={ramp_line_c}
 
 * level shifters beside the ramp path; their inputs come from the logic's vddl
 Xup_rng vdd_ramp vddl_logic vss_ramp rng_l rng ls_up
@@ -52,13 +80,22 @@ Rrow row_src row 1k
 Isink vdd_pix isink 4u
 Rfd fd_src fd 10k
 
-* the other 255 columns, one flip two codes ahead of the column under test
-* Their cmp lines carry 255 wires to the counters (5 fF each) and 255 counter inputs (2 fF each).
-Xagg vdd_col vddl_col vss_col vss_quiet vbp vbpc agg_pix ramp az azb agg_cmp col_core_x255
+* near column with a pixel of its own on the same floating diffusion, its cmp into a counter's input cell
+Xnear vdd_col vddl_col vss_col vss_quiet vbp vbpc pix_near ramp_near az azb cmp_near col_core
+Xnear_cmp_wire cmp_near vss_col cparasitic c=5f
+Xnear_cmp_in cmp_near_b cmp_near vddl_logic vss_logic sg13g2_inv_1
+Xpix_near vdd_pix 0 fd_near row isink_near pix_near bench_pixel
+Isink_near vdd_pix isink_near 4u
+Rfd_near fd_src fd_near 10k
+
+* the other 254 columns, one flip two codes ahead of the column under test
+* Their cmp lines carry 254 wires to the counters (5 fF each) and 254 counter inputs (2 fF each).
+Xagg vdd_col vddl_col vss_col vss_quiet vbp vbpc agg_pix ramp_a1 ramp_a2 ramp_a3 ramp_a4 ramp_a5 ramp_a6
++ ramp_a7 ramp_a8 az azb agg_cmp col_core_x254
 Ragg agg_src agg_pix 20
-Xagg_line agg_pix 0 cparasitic c=510p
-Xagg_cmp_wire agg_cmp vss_col cparasitic c=1.275p
-Xagg_cmp_gates agg_cmp vss_logic cparasitic c=510f
+Xagg_line agg_pix 0 cparasitic c=508p
+Xagg_cmp_wire agg_cmp vss_col cparasitic c=1.27p
+Xagg_cmp_gates agg_cmp vss_logic cparasitic c=508f
 
 * logic through d_cosim, clock from 50 ohm with 200 ps edges
 Vclk clk_src 0 PULSE(0 {vddl} 5n 200p 200p 4.8n 10n)
@@ -74,3 +111,4 @@ Xlogic vddl_logic vss_logic clk rst_n start range_sel cmp az_l azb_l ramp_rst_l 
 * The logic's reset state reaches the bridges only after time zero, so the operating point sees
 * both auto-zero switches open. The held inputs start near their auto-zero level instead of floating.
 .ic v(xcol.inp)=0.8 v(xcol.inn)=0.8 v(xagg.inp)=0.8 v(xagg.inn)=0.8
+.ic v(xnear.inp)=0.8 v(xnear.inn)=0.8

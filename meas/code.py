@@ -1,5 +1,6 @@
 """CDS codes of the whole-circuit bench, and the codes predicted from the recorded ramp and pixel line."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -147,6 +148,54 @@ def row_windows(data, signal_codes):
     return rows, period
 
 
+def column_flips(data, windows, period, name="cmp"):
+    """Each row's reset and signal flips of one column's cmp, in codes from the starts of the counted windows."""
+    if name not in data:
+        raise MeasurementError(f"missing vector {name}")
+    time, cmp = data["time"], data[name]
+    level = midpoint(cmp, name)
+    flips = []
+    for row in windows:
+        reset = first_crossing(time, cmp, level, "rise", row.reset_ramp + period, row.reset_end, f"{name} (reset)")
+        signal = first_crossing(time, cmp, level, "rise", row.signal_ramp + period, row.signal_end,
+                                f"{name} (signal)")
+        flips.append(((reset - row.reset_start) / period, (signal - row.signal_start) / period))
+    return flips
+
+
+def counted_code(reset_flip, signal_flip):
+    """The code that a counter reads from two flips: whole codes before the signal flip less those before the reset flip."""
+    return math.floor(signal_flip) - math.floor(reset_flip)
+
+
+@dataclass
+class Shading:
+    """One row of two columns on the ramp line, in codes: each column's signal flip less its reset flip."""
+    far: float
+    near: float
+    near_counted: int
+
+    @property
+    def difference(self):
+        return self.far - self.near
+
+
+def measure_shading(data, signal_codes, near="cmp_near"):
+    """Every converted row's fractional CDS code of the far column (cmp) and of the near one, in order."""
+    windows, period = row_windows(data, signal_codes)
+    far_flips = column_flips(data, windows, period, "cmp")
+    near_flips = column_flips(data, windows, period, near)
+    return [Shading(far=far[1] - far[0], near=other[1] - other[0], near_counted=counted_code(*other))
+            for far, other in zip(far_flips, near_flips)]
+
+
+def worst(values):
+    """The value of largest size, sign kept."""
+    if not values:
+        raise MeasurementError("no value to take the worst of")
+    return max(values, key=abs)
+
+
 COLUMN_RAILS = ("vdd_col", "vddl_col", "vss_col")
 
 
@@ -183,13 +232,13 @@ def measure_rows(data, signal_codes, latency=None):
             raise MeasurementError(f"missing vector {name}")
 
     windows, period = row_windows(data, signal_codes)
-    cmp_level = midpoint(data["cmp"], "cmp")
+    flips = column_flips(data, windows, period, "cmp")
     agg_level = midpoint(data["agg_cmp"], "agg_cmp")
     valid_level = midpoint(data["valid"], "valid")
     total = data["ramp"] + data["pix"]
 
     rows = []
-    for row in windows:
+    for row, (reset_flip, signal_flip) in zip(windows, flips):
         az_fall, later = row.az_fall, (row.reset_ramp, row.signal_ramp)
         reset_start, signal_start = row.reset_start, row.signal_start
         reset_end, signal_end = row.reset_end, row.signal_end
@@ -201,11 +250,6 @@ def measure_rows(data, signal_codes, latency=None):
         signal_ideal = first_crossing(time, total, level, "rise", later[1], signal_end + LEAD_CODES * period,
                                       "ramp plus pixel (signal)")
         predicted = (signal_ideal - signal_start) / period - (reset_ideal - reset_start) / period
-
-        reset_flip = (first_crossing(time, data["cmp"], cmp_level, "rise", later[0] + period, reset_end,
-                                     "cmp (reset)") - reset_start) / period
-        signal_flip = (first_crossing(time, data["cmp"], cmp_level, "rise", later[1] + period, signal_end,
-                                      "cmp (signal)") - signal_start) / period
 
         code = read_code(data, row.result + period / 2, valid_level)
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas import code_post
-from meas.code import decode, measure_rows, sync_latency
+from meas.code import counted_code, decode, measure_rows, measure_shading, sync_latency, worst
 from meas.wave import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,8 +20,11 @@ def square(time, start, stop):
     return ((time >= start) & (time < stop)).astype(float)
 
 
-def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kicks=None, pulses=()):
+def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kicks=None, pulses=(), near=None):
     """A whole-circuit record with rows of (swing in codes, extra reset offset in codes, code read out).
+
+    near gives each row a pair of shifts in codes, (reset, signal), by which the near column's cmp_near
+    flips after the far column's cmp.
 
     kicks gives each row a pair of ramp kicks in mV, (reset, signal), that start at the aggregate's
     flips and decay over KICK_TAU codes. pulses are (rail, first cycle, last cycle, mV) steps on the
@@ -36,6 +39,7 @@ def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kick
     az = np.zeros_like(time)
     ramp_en = np.zeros_like(time)
     cmp = np.zeros_like(time)
+    cmp_near = np.zeros_like(time)
     agg = np.zeros_like(time)
     valid = np.zeros_like(time)
     bits = np.zeros((11, len(time)))
@@ -54,6 +58,10 @@ def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kick
         reset_cross = 250.1 + park
         signal_cross = 628.1 + park + swing
         cmp += 1.2 * (square(c, reset_cross + delay_codes, 418) + square(c, signal_cross + delay_codes, 940))
+        if near is not None:
+            shift = near[index]
+            cmp_near += 1.2 * (square(c, reset_cross + delay_codes + shift[0], 418)
+                               + square(c, signal_cross + delay_codes + shift[1], 940))
         agg_flips = (reset_cross + delay_codes - agg_lead, signal_cross + delay_codes - agg_lead)
         agg += 1.2 * (square(c, agg_flips[0], 418) + square(c, agg_flips[1], 940))
         if kicks is not None:
@@ -69,6 +77,8 @@ def synthetic(rows, delay_codes=3.3, invert_cmp=False, agg_lead=2, lsb=LSB, kick
     if invert_cmp:
         cmp = 1.2 - cmp
     data.update(ramp=ramp + bumps, pix=pix, az=az, ramp_en=ramp_en, cmp=cmp, agg_cmp=agg, valid=valid)
+    if near is not None:
+        data["cmp_near"] = cmp_near
     for bit in range(11):
         data[f"code{bit}"] = bits[bit]
     for rail, level in (("vdd_col", 3.3), ("vddl_col", 1.2), ("vss_col", 0.0)):
@@ -305,3 +315,75 @@ def test_bounce_without_a_rail_fails():
     del data["vddl_col"]
     with pytest.raises(MeasurementError, match="missing vectors.*vddl_col"):
         code_post.figures(data, SIGNAL_CODES, [40], 0.5)
+
+
+# shading across the row: far column less near column
+def test_counted_code_of_two_flips():
+    assert counted_code(59.01, 69.97) == 10
+    assert counted_code(50.99, 62.01) == 12
+    assert counted_code(23.4, 20.2) == -3
+
+
+def test_shading_of_a_near_column_whose_reset_flip_comes_late():
+    row, = measure_shading(synthetic([(40, 0, 40)], near=[(0.3, 0.0)]), SIGNAL_CODES)
+    assert row.far == pytest.approx(40, abs=0.06)
+    assert row.near == pytest.approx(39.7, abs=0.06)
+    assert row.difference == pytest.approx(0.3, abs=0.06)
+
+
+def test_shading_of_a_near_column_whose_signal_flip_comes_late():
+    row, = measure_shading(synthetic([(40, 0, 40)], near=[(0.0, 0.45)]), SIGNAL_CODES)
+    assert row.difference == pytest.approx(-0.45, abs=0.06)
+
+
+def test_near_column_counted_code():
+    # far flips at 23.4 and 63.4 codes; near at 24.1 and 63.6, where a shift of 0.5 less would read 40
+    row, = measure_shading(synthetic([(40, 0, 40)], near=[(0.7, 0.2)]), SIGNAL_CODES)
+    assert row.near_counted == 39
+
+
+@pytest.mark.parametrize("near", [[(0.1, 0.0), (0.0, 0.3)], [(0.0, 0.3), (0.1, 0.0)]])
+def test_shading_takes_the_row_of_largest_size_in_either_order(near):
+    figures = dict(code_post.figures(synthetic([(40, 0, 40), (80, 0, 80)], near=near), SIGNAL_CODES,
+                                     [40, 80], 0.5, near=True))
+    assert figures["shading_lsb"] == pytest.approx(-0.3, abs=0.06)
+    assert sorted([figures["shading40_lsb"], figures["shading80_lsb"]]) == pytest.approx([-0.3, 0.1], abs=0.06)
+
+
+def test_worst_keeps_the_sign():
+    assert worst([0.2, -0.5, 0.4]) == -0.5
+    assert worst([-0.2, 0.5, -0.4]) == 0.5
+    with pytest.raises(MeasurementError, match="no value"):
+        worst([])
+
+
+def test_dark_row_figures_carry_their_label():
+    figures = dict(code_post.figures(synthetic([(40, 0, 40), (0, 0, -3)], near=[(0, 0), (0.2, 0)]),
+                                     SIGNAL_CODES, [40, 0], 0.5, near=True))
+    assert figures["code_dark"] == -3
+    assert figures["frac_dark"] == pytest.approx(0, abs=0.06)
+    assert figures["near_frac_dark"] == pytest.approx(-0.2, abs=0.06)
+    assert figures["shading_dark_lsb"] == pytest.approx(0.2, abs=0.06)
+    assert figures["err_dark_lsb"] == pytest.approx(-3, abs=0.05)
+    assert figures["frac40"] == pytest.approx(40, abs=0.06)
+
+
+def test_shading_without_the_near_column_fails():
+    with pytest.raises(MeasurementError, match="missing vector cmp_near"):
+        code_post.figures(synthetic([(40, 0, 40)]), SIGNAL_CODES, [40], 0.5, near=True)
+
+
+def test_near_column_with_no_signal_flip_fails():
+    data = synthetic([(40, 0, 40)], near=[(0, 0)])
+    data["cmp_near"] = np.where(data["time"] > 500 * PERIOD, 0.0, data["cmp_near"])
+    with pytest.raises(MeasurementError, match=r"cmp_near \(signal\) does not rise"):
+        code_post.figures(data, SIGNAL_CODES, [40], 0.5, near=True)
+
+
+def test_post_prints_the_shading(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "code.txt", synthetic([(40, 0, 40)], near=[(0.25, 0)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert code_post.main(["--range", "0.5", "--near", "256", "40"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["shading_lsb"]) == pytest.approx(0.25, abs=0.06)
+    assert int(printed["near_code40"]) == 40
