@@ -22,11 +22,12 @@ Alogic [~clk_n ~rst_n_n ~start_n ~range_n ~cmp_n]
 + [az_d azb_d ramp_rst_d ramp_en_d rng_d tx_win_d
 + code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
 + hosramp_logic_model
-Aout [~az_d ~azb_d ~ramp_rst_d ~ramp_en_d ~rng_d ~tx_win_d
-+ ~code10_d ~code9_d ~code8_d ~code7_d ~code6_d ~code5_d ~code4_d ~code3_d ~code2_d ~code1_d ~code0_d ~valid_d]
-+ [az_a azb_a ramp_rst_a ramp_en_a rng_a tx_win_a
-+ code10_a code9_a code8_a code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a valid_a]
-+ logic_out
+Aout [~az_d ~azb_d ~ramp_rst_d ~ramp_en_d ~rng_d ~tx_win_d]
++ [az_a azb_a ramp_rst_a ramp_en_a rng_a tx_win_a] logic_out
+
+* The code and valid are read by the measurement alone, so they leave through bridges with no cell.
+Acode [code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
++ [code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid] logic_out
 
 .model logic_in adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=100p t_fall=100p
@@ -40,19 +41,5 @@ Xout_rng rng_l rng_a vddl vss sg13g2_inv_2
 
 * transfer gate of the bench pixel
 Xout_tx tx_win tx_win_a vddl vss sg13g2_inv_2
-
-* code readout, a probe load only
-Xout_c0 code0 code0_a vddl vss sg13g2_inv_1
-Xout_c1 code1 code1_a vddl vss sg13g2_inv_1
-Xout_c2 code2 code2_a vddl vss sg13g2_inv_1
-Xout_c3 code3 code3_a vddl vss sg13g2_inv_1
-Xout_c4 code4 code4_a vddl vss sg13g2_inv_1
-Xout_c5 code5 code5_a vddl vss sg13g2_inv_1
-Xout_c6 code6 code6_a vddl vss sg13g2_inv_1
-Xout_c7 code7 code7_a vddl vss sg13g2_inv_1
-Xout_c8 code8 code8_a vddl vss sg13g2_inv_1
-Xout_c9 code9 code9_a vddl vss sg13g2_inv_1
-Xout_c10 code10 code10_a vddl vss sg13g2_inv_1
-Xout_valid valid valid_a vddl vss sg13g2_inv_1
 
 .ends hosramp_logic
