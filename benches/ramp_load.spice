@@ -1,14 +1,14 @@
 * ramp_load: the ramp line across 256 columns, each column C2 in series with C1 and the comparator input
 
-* ramp line as drawn, set here alone for every bench that loads the ramp
-.param ramp_sheet = 0.088
-.param ramp_width = 6u
+* ramp line as drawn by layout/col_core.py: TopMetal1 (0.018 ohm/sq), 2.5 um wide across the pitch
+.param ramp_sheet = 0.018
+.param ramp_width = 2.5u
 .param ramp_pitch = 24u
 .param ramp_column_r = {ramp_sheet*ramp_pitch/ramp_width}
 
-* The floorplan's 14 pF for the line, spread over the columns. A line wider than 0.6 um adds its
-* Metal3 plate over Metal2 (67.2 aF/um2 in the kit's extraction), which stays below that up to 35 um.
-.param ramp_line_c = {max(14p/256, ramp_pitch*(ramp_width - 0.6u)*67.2u)}
+* The floorplan's 14 pF for the line, spread over the columns. The TopMetal1 line inside the pitch is
+* already part of the core's extracted wiring below, so this is margin for the line's run to the buffer.
+.param ramp_line_c = {14p/256}
 
 * The line is a ladder of eight sections of 32 columns, each lumped at its centre between two half
 * sections of line. Against a ladder of all 256 columns this keeps the far end's Elmore delay and

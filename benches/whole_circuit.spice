@@ -108,7 +108,13 @@ Rrange range_src range_sel 1k
 Xlogic vddl_logic vss_logic clk rst_n start range_sel cmp az_l azb_l ramp_rst_l ramp_en_l rng_l tx_win
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid hosramp_logic
 
-* The logic's reset state reaches the bridges only after time zero, so the operating point sees
-* both auto-zero switches open. The held inputs start near their auto-zero level instead of floating.
+* The logic's reset state reaches the bridges only after time zero, so the operating point sees ramp_rst,
+* ramp_en and both auto-zero switches open. vrc starts at 0 V, where the parked integrator holds it, and the
+* held inputs near their auto-zero level; the first auto-zero, 2 us long, forgets these values.
+.ic v(vrc)=0
 .ic v(xcol.inp)=0.8 v(xcol.inn)=0.8 v(xagg.inp)=0.8 v(xagg.inn)=0.8
 .ic v(xnear.inp)=0.8 v(xnear.inn)=0.8
+
+* Plain Newton from zero strays with the bias filter unsettled, and at slow_cold gmin and source stepping
+* then failed too, leaving only the transient fallback. Go straight to gmin stepping, as the ramp benches do.
+.option noopiter
