@@ -45,6 +45,31 @@ INL figure refused at a crossing
    ``inl_mv`` in ``as_printed``, and the same run is then met (``make crossings``, see the crossings
    page).
 
+Dark row read -3 to -4
+   The return before the reset ramp lasted 10 cycles, while the one before the signal ramp lasts 210.
+   When ramp_rst let go at cycle 250 the buffer was still settling, and its gate capacitance pulled the
+   released integrator down, so the reset ramp ran 3.30, 2.71 and 3.98 LSB below the signal ramp at tt,
+   slow_cold and fast_hot (ramp path alone), and a dark row read -3 to -4. The return now lasts 40 cycles
+   (210 to 249), and the same difference reads -0.036, -0.028 and -0.048 LSB (model_ramp bench, row
+   reset_ramp_offset, on 9f0dfa8). The cycles came from auto-zero and from the idle release.
+
+Auto-zero released at 190 kept part of its step
+   With auto-zero released at cycle 190 and 20 release cycles, a row after a row 1.0 V below reset kept
+   0.13, 0.11 and 0.17 LSB of its auto-zero step at the release (az_settle bench at tt, slow_cold and
+   fast_hot on the uncommitted tree before 9f0dfa8, in LSB of the 0.5 V range at the pixel). The loop
+   tracks the pre-ramp with a time constant of about 110 ns but has a slower tail of about 270 ns. A
+   bias_gen of its own for each copy in the bench gave the same figures, so the tail is the loop's. The
+   release moved to 200 with 10 release cycles, which gives 0.090, 0.078 and 0.116 LSB, and the row
+   autozero_settling holds it to 0.25 LSB. Even a release at 205 meets 0.1 LSB at fast_hot only just. The
+   residual is held on C1 to C3 through both decisions of the row, so CDS removes it, and it only moves
+   N_reset with the previous row.
+
+Settling read after the release
+   The first az_settle read INP - INN 30 cycles after each release and gave 0.15 LSB even after a dark row
+   at slow_cold, where the same copies differ by 0.018 LSB just before the release. After the release INP
+   floats and the first stage's kickback follows its output, which follows the residual's sign. The bench
+   now reads half a cycle before each release.
+
 Comparator core
 ---------------
 
@@ -158,11 +183,21 @@ Operating point failed with the logic attached
    low at the operating point because the logic's reset reaches the bridges only after time zero, so az
    and azb were both low, both auto-zero switches were open, and the capacitor-only inputs of the column
    and of the aggregate had no DC path. The whole-circuit netlist now starts those four inputs at 0.8 V with
-   ``.ic``, near their auto-zero level, and the auto-zero phase of the first row settles the rest. The
-   operating point still converges only through ngspice's transient fallback after gmin and source
-   stepping fail, which signoff notes on the code bench. The first row's park and auto-zero phases settle
-   the circuit before any counted code, so the rows are not affected, but a true DC solution is still
-   open.
+   ``.ic``, near their auto-zero level, and the auto-zero phase of the first row settles the rest.
+
+Operating point only through the transient fallback
+   At slow_cold the code bench's operating point failed dynamic gmin, true gmin and source stepping and
+   came only from ngspice's transient fallback, which signoff noted (tt and fast_hot converged by gmin
+   stepping). We ran the operating point alone on the decks of ``signoff sim ... code`` and cut them down.
+   On bd272f4 it converged once ramp_gen's integrating node vrc was held at 0 or 0.3 V: with every logic
+   output low at time zero, ramp_rst and ramp_en are both low, and only off switches and the 21 pF
+   capacitor touch vrc. On the tree with the ramp line's ladder and the near column it failed again, and
+   dropping almost any one block (the near pixel, ramp_gen or the buffer) made it converge, so no single
+   node stops it. What does is plain Newton from zero, which strays with the bias filter unsettled, as
+   in the ramp benches: with ``.option noopiter`` the operating point converges by gmin stepping at all
+   three corners, and so it does with a ``.nodeset`` of the bias lines at slow_cold. The whole-circuit
+   netlist now takes noopiter, as ramp_inl and shared_power do, and starts vrc at 0 V, where the parked
+   integrator holds it.
 
 Bias lines kicked by the aggregate's flips
    With 2.4 pF of decoupling, the flip of the aggregate column (255 comp_cs outputs and tails) threw vbpc
@@ -176,7 +211,9 @@ First row after start-up
    The first row still reads N_reset 4 to 21 codes higher than the second (53.0 against 42.4 at tt),
    because its park and pre-ramp start from the operating point while a later row starts from the
    previous row's result phase. The CDS code is not affected (errors of -0.31 and 0.42 LSB at tt in the CI run), because
-   both windows of a row see the same ramp.
+   both windows of a row see the same ramp. With the 40-cycle return before the reset ramp the difference
+   stays (55.5 against 45.5 codes in the code bench at tt on 4db6f73), so the short return did not cause
+   it. We have not found its cause; the bias still settling from the operating point is a candidate.
 
 First row of a linear-range run
    The first two-row linear-range run (0.5 V range, tt) put the beyond row first. It read 1023, but only
@@ -259,6 +296,25 @@ Code bench CPU time
    501 s at slow_cold, and code_fs1 163 s, each on one thread beside the other runs. code at slow_cold still
    misses the plan's 5 min. The step control was not changed.
 
+Far column on a narrow ramp line
+   The benches loaded the ramp with a lumped 14 pF, so no column saw the line's resistance. With the line
+   as a ladder of the first layout's Metal3, 0.6 um wide (3.5 ohm a column), the far column's code less the
+   near column's read 0.256 LSB in the 0.5 V range and 0.209 LSB in the 1.0 V range at tt (code and
+   code_fs1 on commit d70cd3d with ``ramp_width = 0.6u``). The far column's N_reset rose by about 19
+   codes, and the aggregate's flip kicked the far end by 0.8 to 2.3 mV, which took the 80 mV row's error
+   to -1.93 LSB. The line is now TopMetal1, 2.5 um wide (0.173 ohm a column), and the shading reads a few
+   hundredths of an LSB. The narrow line read less than the 0.5 to 1 LSB that the line's settling alone
+   suggested, because the far column's reset flip came 1.0 to 1.1 us after the ramp's start, when the
+   line had mostly settled.
+
+Code bench over its CPU budget
+   With its third row and the near column the code bench took 917 s of CPU at slow_cold (commit
+   d70cd3d), over the 15 CPU minutes that a bench may take at a corner. Every kit cell is evaluated at
+   every time point, and twelve of the logic's cells were inverters that only loaded the code and valid
+   outputs as a readout would. The code bits now leave the bridges directly and the run stops after the
+   third result, and code took 500, 863 and 566 s at tt, slow_cold and fast_hot (commit f59c7a1) with the
+   same figures. That leaves slow_cold little margin.
+
 Layout
 ------
 
@@ -323,6 +379,43 @@ Column FPN on the extracted core
    and we take that as the likely cause without having checked it further. The row keeps its margin
    (0.5 LSB).
 
+Inputs beside the next column's
+   Abutted, a column's inn bus on TopMetal2 ran 2 um from the next column's inp bus for about 335 um. A
+   three-column tile extracted together gave 20.7 fF from inn of one column to inp of the next, 4.0 fF from
+   inp to inp and 3.9 fF from inn to inn, 28.9 fF in all onto each input of the middle column, and the
+   crosstalk bench read -2.54, -2.24 and -2.86 LSB at tt, slow_cold and fast_hot with both neighbours
+   0.8 V brighter (``signoff sim`` on the core of bd272f4 with the tile of 8a9cce9). Neither the one-column
+   extraction nor the FPN bench, whose columns all see the same input, could show it. The buses now run
+   over the plates, 4 um in from the cell edges, with a vss_quiet shield in TopMetal2 on both edges.
+
+Plates coupled past the edge shields
+   With the TopMetal2 shields alone the tile still gave 3.42 fF from plate to plate and from inn to inn
+   between neighbours (uncommitted tree before f66f9f0). The top plates face each other 6.36 um apart,
+   inside Magic's 8 um side halo, at about 0.43 fF a unit. That is about 1.4 LSB, as the planted fault
+   fault_plate_shield_left_out reads (1.40, 1.34 and 1.50 LSB in ``signoff run signoff/col_array3.toml``
+   on 9616e47). A TopMetal1 shield now runs between the plates and the right cell edge. It needs 3.28 um
+   with its spacing, 0.1 um more than a centred array leaves, so the array sits 0.1 um left of the axis.
+   After the fix the extraction writes no capacitor between one column's nets and another's inputs.
+
+Inn landing on the dummies' bus
+   Moving the inn landing to x = 19 um put its via stack on the Metal4 bus that tied the dummy units to
+   vss. The dummies' shorted plates now go up to both TopMetal2 shields through TopVia2, so they sit on
+   vss_quiet, and the bus is gone. LVS drops them as shorted dummies as before.
+
+Minimum area at a one-cut via stack
+   The first drawing with the kit's via_stack PCell failed M2.d, M3.d and M4.d at ls_down's well tap,
+   because a stack with one cut draws pads of 0.29 by 0.2 um. That stack now has 2 by 2 cuts, as the old
+   script's pads had.
+
+Every track drawn twice
+   The first layout script routed its Metal2 tracks with a small channel router of its own and called its
+   finishing step from two places, so the GDS held 68 Metal2 shapes of which 34 were distinct (and 73
+   repeated shapes in all). The script now draws each wire once as a plain box, and uses the kit's
+   via_stack for stacks. Where the cascodes stand on their sources' drain strips, and the diode loads on
+   the cross pair's drains, two stubs met on one Via1 and left 7 repeated Metal1 and Via1 shapes, so the
+   second stub leaves its via out. A KLayout count of the shapes of every cell and layer, as polygon text,
+   finds no repeat in the core or in the tile (layout of c375501).
+
 Logic bench and reset test
 --------------------------
 
@@ -358,7 +451,11 @@ Model's dark offset broke three cases
    offset. They now compare the codes above each range's dark code. clamp placed its signal flip by a
    straight line through two calibration rows, which the ramp's lag and INL bent 3 codes short of the
    window's last code (flip at 1018.3), so the case tested nothing. It now takes secant steps until the
-   flip lies within a quarter code of its target (1021.5).
+   flip lies within a quarter code of its target (1021.5). Since the reset ramp's return lasts 40 cycles
+   and ramp_coupling is gone, a dark row reads 0 in the model, and dark_half and dark_full are checked
+   cases again: each passes only if the code equals the model's expected code and that lies within 1 code
+   of 0. Under the counter fault they read 92 and 78 and fail (``make logic-bench`` on a copy with
+   ``tests/faults/counter_up_in_reset.patch`` applied, 9f0dfa8).
 
 Logic in the stock OpenROAD flow
 --------------------------------
@@ -421,9 +518,11 @@ Reset ramp starts low after its short return
    The first model reset the ramp at once, and on the 80 mV row it read 174 against the transistors' 170.
    The reset ramp's return lasts 10 cycles, so the follower is still settling down from the held level
    when the ramp starts, and that ramp then runs 3.2 mV (1.0 V range) or 1.6 mV (0.5 V range) below the
-   signal ramp, whose return lasts 210 cycles, at every code of the block run. The model now has a lag
-   on the ramp line and takes a share of what is left of the settling off the integrator when a ramp
-   starts, with that share fitted from the block run. The same row then read 170 on both.
+   signal ramp, whose return lasts 210 cycles, at every code of the block run. The model got a lag on the
+   ramp line and took a share of what was left of the settling off the integrator when a ramp started
+   (ramp_coupling), fitted from the block run. The same row then read 170 on both. Since the reset ramp's
+   return lasts 40 cycles, both ramps start alike, and ramp_coupling is gone from the model. The lag
+   stays.
 
 Negative ramp lag under the n-well fault
    The first ramp parameters took the lag from the line fitted over the whole ramp. Under the ramp

@@ -6,7 +6,9 @@ and working concrete cases through them by hand, and the first cut was reviewed 
 corner. The table keeps every fault found, the fix that went into the design, and the run that shows it.
 R1 to R9 come from the first review of the plan, S1 and S2 from the second, and R10 to R20 from the review
 of the first cut and of the plan that it revised, and R21 to R25 from the work on the model, the logic's benches
-and the flow. The states are those of the CI run on 50d9974 listed in
+and the flow. R26 to R31 and R40 come from a review of the signed-off column as one of 256 abutted columns on
+one ramp line, with a three-column extraction, an RC ladder of the ramp line and held-out whole-circuit
+rows. The states are those of the CI run on 50d9974 listed in
 the README, where col_core is simulated from its extracted layout, unless a row names another run.
 
 .. list-table::
@@ -174,13 +176,55 @@ the README, where col_core is simulated from its extracted layout, unless a row 
      - low
      - none in the design: the offset is common to the array and goes with the black level; the column model carries it (ramp_coupling) and the datasheet states it
      - ``model`` bench at tt (block runs and four transistor rows); logic bench cases dark_half and dark_full, kept as listed misses
-     - stated; the model agrees with the transistors within 1 LSB (model_agreement)
+     - superseded by R28: the return is now 40 cycles and a dark row reads 0
    * - R25
      - the column model's linear buffer lag carries a large row's fall into the next row: its reset decision comes 24 codes early and a 90 mV row reads 1.5 LSB high after a 790 mV row, against 0.5 LSB on the transistors
      - low
      - the model sweeps convert each row after 100 idle cycles, as the model bench does; the limit is stated in doc/model.rst
      - three rows back to back on the whole circuit (``signoff sim runs/long.toml linear_range`` at tt on 0e84f38) against the model on the same pixel levels
      - stated; codes within 1 LSB of the transistors in all three rows
+   * - R26
+     - abutted, a column's inn bus (TopMetal2) runs 2 um from the next column's inp bus for about 335 um: 20.7 fF from inn to the neighbour's inp and 4.0 fF inp to inp in a three-column extraction; about 3 LSB beside a column 0.8 V brighter in the 1.0 V range, which neither the one-column extraction nor the FPN bench can show
+     - high
+     - inp and inn buses over the plates, 4 um in from the cell edges; vss_quiet shields in TopMetal2 on both cell edges and a TopMetal1 shield between the plates and the right edge; a three-column tile with its own configuration, extracted together
+     - ``signoff/col_array3.toml``: DRC, LVS and extraction of the tile, row neighbour_crosstalk at every corner, fault fault_plate_shield_left_out
+     - met: no capacitor from one column's nets onto another's inp or inn in the tile's extraction (28.9 fF onto each input before); neighbour_crosstalk -0.0006, 0.031 and -0.0002 LSB at tt, slow_cold and fast_hot (CI run on c0dfe09), -2.54 LSB at tt on the first layout
+   * - R27
+     - the ramp line is Metal3 0.6 um wide, 3.5 ohm a column and 900 ohm over 256, and the benches loaded the ramp with a lumped capacitance: the far column sees the buffer's settling through the line's RC, which CDS does not remove, so the row is shaded
+     - high
+     - ramp line in TopMetal1, 2.5 um wide: 0.173 ohm a column and 44 ohm over 256; the benches load the ramp with a ladder from the drawn sheet and width, the column under test at the far end and a second tested column at the near end
+     - rows ramp_shading (0.5 V range, code) and ramp_shading_full_range (1.0 V range, code_fs1) at every corner
+     - met: ramp_shading 0.0087, 0.037 and -0.0049 LSB and ramp_shading_full_range -0.0020, 0.0083 and -0.0083 LSB at tt, slow_cold and fast_hot (CI run on c0dfe09); the 0.6 um line on the same benches read 0.256 and 0.209 LSB at tt (commit d70cd3d)
+   * - R28
+     - the return before the reset ramp lasted 10 cycles (210 before the signal ramp), so the buffer was still settling when ramp_rst released and pulled the integrator down: reset ramp less signal ramp -3.30, -2.71 and -3.98 LSB, and a dark row read -3 to -4
+     - medium
+     - return of 40 cycles (210 to 249): auto-zero released at 200 instead of 220, release 10 cycles instead of 20; ramp_coupling taken out of the model; the logic bench's dark cases checked within 1 code
+     - rows dark_level (whole circuit), reset_ramp_offset (ramp path) and autozero_settling (core) at every corner; logic bench with the counter fault
+     - met: dark_level 0 at every corner (between the flips -0.037, -0.036 and -0.056 LSB), reset_ramp_offset -0.035 to -0.048 LSB, autozero_settling 0.079 to 0.118 LSB (CI run on c0dfe09); the first row after power-up still flips about 10 codes later than the second (56.4 against 46.4 at tt in the same run), as it did with the short return
+   * - R29
+     - the input pair's n-well was tied through one 1 by 1 um tap, and the core had no substrate tie above y = 56.8 um, none beside the pair or in the capacitor array
+     - medium
+     - p+ guard ring on vss around the auto-zero switches and the input pair, closed in Metal1; an n-well tap strip of 1 by 10 um on each side of the pair, tied to cs
+     - DRC and LVS of col_core and of the tile
+     - met: DRC clean and LVS matched for col_core and col_array3 (CI run on c0dfe09)
+   * - R30
+     - the layout script carried a channel router with collision checks and its own via table, and drew every track twice (68 Metal2 shapes of which 34 distinct)
+     - low
+     - plain wires drawn once, the kit's via_stack PCell for stacks
+     - a count of repeated shapes in every cell and layer of the core and the tile
+     - met: no repeated shape (layout of c375501)
+   * - R31
+     - the code bench's operating point converged only through ngspice's transient fallback at slow_cold, which signoff noted
+     - medium
+     - ``.option noopiter`` in the whole-circuit netlist, so the operating point goes straight to gmin stepping, and vrc started at 0 V as the parked integrator holds it (doc/design_notes.rst, Operating point only through the transient fallback)
+     - the code benches at every corner: no transient-fallback note
+     - met: no transient-fallback note on any bench of the CI run on c0dfe09
+   * - R40
+     - moving only the inn bus off the edge leaves 4.0 fF from each neighbour's inp: with both neighbours 0.8 V brighter, 2 x 4.0 fF x 0.4 V / 4.1 pF = 0.78 mV at inp, about 1.6 LSB
+     - high
+     - both cell edges shielded, and the plates shielded from the next column's plates in TopMetal1; with the TopMetal2 shields alone the plates still coupled 3.4 fF, about 1.4 LSB
+     - neighbour_crosstalk in the 1.0 V range; the 0.125 V range does not exist yet
+     - met in the 1.0 V range (see R26)
 
 One claim of the first plan was wrong but harmless. The tail of comp_pre keeps its headroom at the end of a
 dark ramp, because the pair's common source follows the lower gate (INN).

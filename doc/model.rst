@@ -16,11 +16,10 @@ integrator holds (plus a measured hold step), and ramp_rst empties it. The deliv
    v_ramp = ramp_start + line + INL(code)
 
 where ``line`` follows the integrator with the range's time constant ``ramp_lag`` and INL is a table
-against the code counted from the first counted code, every 64 codes, interpolated between its points. A
-ramp that starts while the follower is still settling from a reset starts low by ``ramp_coupling`` times
-what is left of that settling. This is the reset ramp, whose return lasts 10 cycles: at tt it starts
-3.2 mV low in the 1.0 V range, against the signal ramp after its 210-cycle return (block run of the
-model bench at tt), which moves every CDS code down by about 3.3 codes and is common to all columns.
+against the code counted from the first counted code, every 64 codes, interpolated between its points. Both counted
+ramps start from a return of at least 40 cycles, so the follower has settled when the integrator is
+released and they start alike. With the first 10-cycle return before the reset ramp the model carried a
+fitted shortfall (ramp_coupling) for it, and that parameter is gone.
 
 Comparator and charge sum
 -------------------------
@@ -53,8 +52,6 @@ ramp_slope_full, _half      the same, one run for each range: line fitted over t
 ramp_lag_full, _half        the same: from a line over the first 64 codes
 ramp_inl_full_K, _half_K    the same: the ramp less the model's integrator line at code K
 ramp_hold_step_full, _half  the same: held level before release less the model's integrator
-ramp_coupling_full, _half   the same: the reset ramp's shortfall against the signal ramp over what is
-                            left of the follower's settling when it starts
 inp_az, inp_pedestal        extracted col_core with bias_gen, released (``benches/model_core.sp``): INP
                             before and 200 ns after release
 gain_ramp                   the same: slope of INP against the ramp 20 to 50 codes before a flip

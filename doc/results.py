@@ -10,7 +10,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CONFIGS = ("hosramp", "col_core")
+CONFIGS = ("hosramp", "col_core", "col_array3")
 BEGIN = ".. results begin"
 END = ".. results end"
 SAMPLE = re.compile(r"^(\S+) sample \d+$")
@@ -27,6 +27,7 @@ VIEWS = {
     "stab_az": "core extracted",
     "hyst": "core extracted",
     "az_settle": "core extracted",
+    "crosstalk": "three columns extracted together",
     "ramp_inl": "schematic",
     "ramp_ratio": "schematic",
     "shared_power": "schematic",
