@@ -191,6 +191,7 @@ def measure_shading(data, signal_codes, near="cmp_near"):
 
 def worst(values):
     """The value of largest size, sign kept."""
+    values = list(values)
     if not values:
         raise MeasurementError("no value to take the worst of")
     return max(values, key=abs)

@@ -5,6 +5,7 @@ import re
 
 import numpy as np
 
+from .code import worst
 from .ramp import CODE_PERIOD, LEAD_CODES
 from .wave import MeasurementError, crossings, first_crossing, value_at
 
@@ -96,14 +97,6 @@ def offset_codes(ramp, period=CODE_PERIOD):
 def park_codes(ramp, period=CODE_PERIOD):
     """The park level's drift over the last cycles of auto-zero, in codes of the range."""
     return ramp["park_drift"] / (ramp["slope"] * period)
-
-
-def largest(values):
-    """The value of largest size, with its sign."""
-    values = list(values)
-    if not values:
-        raise MeasurementError("no value to pick from")
-    return max(values, key=abs)
 
 
 # column core

@@ -85,8 +85,8 @@ def main():
         for name, block in blocks.items():
             report(f"reset_offset_{name}_lsb", model_params.offset_codes(block))
             report(f"park_drift_{name}_lsb", model_params.park_codes(block))
-        report("reset_offset_lsb", model_params.largest(model_params.offset_codes(block) for block in blocks.values()))
-        report("park_drift_lsb", model_params.largest(model_params.park_codes(block) for block in blocks.values()))
+        report("reset_offset_lsb", model_params.worst(model_params.offset_codes(block) for block in blocks.values()))
+        report("park_drift_lsb", model_params.worst(model_params.park_codes(block) for block in blocks.values()))
     except MeasurementError as error:
         print(f"model_ramp: {error}", file=sys.stderr)
         return 1

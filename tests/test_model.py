@@ -76,13 +76,13 @@ def test_park_drift_before_release(drift):
 
 @pytest.mark.parametrize("values, pick", [((0.3, -0.5), -0.5), ((-0.5, 0.3), -0.5), ((0.6, -0.2), 0.6),
                                           ((-0.2, 0.6), 0.6)])
-def test_largest_keeps_the_sign(values, pick):
-    assert model_params.largest(values) == pick
+def test_worst_of_a_generator_keeps_the_sign(values, pick):
+    assert model_params.worst(value for value in values) == pick
 
 
-def test_largest_needs_a_value():
+def test_worst_needs_a_value():
     with pytest.raises(MeasurementError, match="no value"):
-        model_params.largest([])
+        model_params.worst(value for value in ())
 
 
 def test_ramp_table_rebuilds_the_ramp_at_its_points():
