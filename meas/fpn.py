@@ -7,16 +7,23 @@ from meas.wave import MeasurementError, first_crossing, value_at
 RESET_WINDOW = 1
 SIGNAL_WINDOW = 2
 
+# The signal window's mark passes through the reset window's level on its 1 ns edges, and a time
+# point can land there. Runs of the level shorter than this are such points and are dropped.
+SHORTEST_WINDOW = 10e-9
+
 
 def window_span(t, mark, number):
     """Start and end time of the window where the mark source sits at the given number."""
+    t = np.asarray(t, dtype=float)
     inside = np.abs(np.asarray(mark, dtype=float) - number) < 0.25
-    if not inside.any():
-        raise MeasurementError(f"window {number} is not marked in the record")
     index = np.nonzero(inside)[0]
-    if np.any(np.diff(index) != 1):
+    runs = np.split(index, np.nonzero(np.diff(index) != 1)[0] + 1) if index.size else []
+    runs = [run for run in runs if t[run[-1]] - t[run[0]] >= SHORTEST_WINDOW]
+    if not runs:
+        raise MeasurementError(f"window {number} is not marked in the record")
+    if len(runs) > 1:
         raise MeasurementError(f"window {number} is marked more than once")
-    return float(t[index[0]]), float(t[index[-1]])
+    return float(t[runs[0][0]]), float(t[runs[0][-1]])
 
 
 def cds_code(t, cmp, ramp, mark, threshold, lsb):

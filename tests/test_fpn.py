@@ -76,6 +76,22 @@ def test_missing_window_fails():
         fpn.cds_code(t, cmp, ramp, mark, 0.6, LSB)
 
 
+def test_edge_point_at_the_reset_level_is_not_a_window():
+    t, cmp, ramp, mark = row(300.0)
+    end = np.nonzero(mark == 2)[0][-1]
+    mark[end + 1] = 0.75
+    mark[np.nonzero(mark == 2)[0][0] - 3:np.nonzero(mark == 2)[0][0]] = 1.1
+    assert fpn.window_span(t, mark, fpn.RESET_WINDOW) == pytest.approx((1e-6, 2.7e-6 - STEP))
+    assert fpn.cds_code(t, cmp, ramp, mark, 0.6, LSB) == pytest.approx(300.0, abs=0.2)
+
+
+def test_window_marked_twice_fails():
+    t, cmp, ramp, mark = row(300.0)
+    mark[(t >= 5.0e-6) & (t < 5.1e-6)] = 1
+    with pytest.raises(MeasurementError, match="window 1 is marked more than once"):
+        fpn.cds_code(t, cmp, ramp, mark, 0.6, LSB)
+
+
 def test_droop_sign_and_size():
     t = np.linspace(0, 20e-6, 201)
     inn = np.full_like(t, 0.8)
