@@ -87,6 +87,14 @@ Droop read during settling
    The first droop figure at tt was 0.1 mV because INP was still settling about 100 ns after the pixel
    returned. The pixel and ramp now return at 17.0 us and the droop is read at 18.0 us (-0.005 mV).
 
+Reset window marked twice
+   Three of 1200 runs of the core of bd272f4 (300 seeds each of fpn and fpn_half at slow_cold and
+   fast_hot) lost their figure with "window 1 is marked more than once". The signal window's mark falls
+   from 2 to 0 in 1 ns and so passes through the reset window's level, and in those runs a time point
+   landed on the edge at 0.75. With fixed seeds such a run would fail the row at every CI run until the
+   netlist changes. The measurement now drops a run of the level shorter than 10 ns, and still refuses a
+   window that is marked twice. It read the three records as 818.75, 819.64 and 820.02 LSB.
+
 Loop gain with one side broken
    Breaking only the inp side of the auto-zero loop gave a loop gain below 1, because the other side's
    loop swamps the cross-coupled load. stab_az breaks the loop in differential mode, with two copies of
@@ -375,9 +383,66 @@ Column FPN on the extracted core
    The capacitor ratio alone gives 0.32 LSB: a unit's sigma is 1 % over the square root of 331 um2, so
    C1/C2 of four units each has a sigma of 0.039 %, which is 0.32 codes of an 819-code swing. The extracted
    figure is therefore the expected one, and the schematic's sits about two sigma of a 30-sample estimate
-   below it. The fixed seeds fall on the devices in netlist order, which differs between the two netlists,
-   and we take that as the likely cause without having checked it further. The row keeps its margin
-   (0.5 LSB).
+   below it. The fixed seeds fall on the devices in netlist order, which differs between the two netlists.
+   The next note shows that this is the cause: on the schematic of b289f56 the seeds 1 to 30 draw a C1/C2
+   sigma of only 0.029 %, and the bench read 0.242 LSB.
+
+Column FPN after the redraw
+   column_fpn read 0.352 LSB at slow_cold and 0.332 LSB at fast_hot in the CI run on 90e91e2, against 0.317
+   LSB on bd272f4, and fpn_half read 0.367 and 0.354. The redrawn core has the same devices and units as
+   the first one. The rise is the draw of the 30 fixed seeds, and the layout has nothing to do with it.
+
+   A seed falls on the devices in the order of the netlist, and Magic writes that order from the drawing.
+   Both extractions hold the same 46 devices, but C1's units are X5, X21, X28 and X45 on bd272f4 and X20,
+   X22, X42 and X45 on 90e91e2, and C2's are X11, X16, X33 and X37 against X10, X12, X31 and X34. Each
+   seed therefore gives the units other values on the new core. We read the mismatch factor of every
+   unit (the ``scale`` of its cmim_core capacitor, which ``show`` prints after a parse-only ngspice run of
+   the bench's deck) for seeds 1 to 300 on both cores, and compared the ratio of the two sums with the
+   code that the bench simulated for the same seed. The factors do not depend on the corner or on the
+   bench, so the four figures of a core share one draw.
+
+   The runs are ``signoff sim signoff/hosramp.toml fpn --corner slow_cold --samples 300`` and the same
+   for fast_hot and for fpn_half, on the trees of bd272f4 and 90e91e2, with col_core extracted and
+   bias_gen on its schematic. Seeds 1 to 30 are the first 30 samples of those runs, and the
+   30-sample runs at slow_cold (without ``--samples``) read the same, 0.3156 and 0.3515 LSB.
+
+   ======= ======== =========== ============ ============= ============ ============== =============
+   core    seeds    C1/C2 drawn drawn, codes fpn slow_cold fpn fast_hot half slow_cold half fast_hot
+   ======= ======== =========== ============ ============= ============ ============== =============
+   bd272f4 1 to 30  0.0382 %    0.313        0.316         0.317        0.309          0.307
+   90e91e2 1 to 30  0.0428 %    0.350        0.352         0.332        0.368          0.354
+   bd272f4 1 to 300 0.0392 %    0.321        0.331         0.321        0.322          0.321
+   90e91e2 1 to 300 0.0403 %    0.330        0.337         0.335        0.336          0.328
+   ======= ======== =========== ============ ============= ============ ============== =============
+
+   Every figure is a sigma in LSB. "drawn, codes" is the drawn ratio's sigma times the mean code of
+   about 819. By hand, an 18.2 um unit (331 um2) has a sigma of 1 % over the square root of 331, or
+   0.055 %. C1 and C2 of four units each have 0.027 %, so C1/C2 has 0.039 %, which is 0.318 LSB of the
+   819 codes that both benches convert (0.8 V over 0.977 mV and 0.4 V over 0.488 mV). The cap corner
+   scales the units and not their spread, so slow_cold and fast_hot expect the same. The seeds 1 to 30
+   drew 10 % above the kit's spread on the new core and 2 % below it on the old one.
+
+   Over the 300 seeds the code follows the drawn ratio with a slope of 800 to 830 codes per unit of ratio
+   and a correlation of 0.98 to 0.99, on both cores, in both ranges and at both corners. The expected
+   slope is 816, the 819 codes diluted by the 5.8 fF from pix and 6.2 fF from ramp that inp sees beside
+   about 2 pF of C1 or C2. What the ratio leaves has a sigma of 0.05 to 0.07 LSB on both cores, and it is no
+   larger in the 0.5 V range, so it is not a voltage at the comparator's input. Much of it is the
+   simulator: with a largest step of 1 ns instead of 5 ns (a scratch copy of the deck, seeds 1 to 30 of
+   the extracted core of 90e91e2 at slow_cold) each code moved by 0.044 LSB rms, the sigma stayed 0.352 LSB, the slope came to
+   817 and the remainder fell to 0.040 LSB. In blocks of 30 seeds the 300-seed runs read from 0.26 to
+   0.41 LSB, which is the 13 % scatter of a 30-sample sigma.
+
+   No change to the layout would bring the figure back, because everything beside the capacitor ratio
+   (the parasitics on inp, the switches, the comparator and the simulator) adds less than 0.01 LSB to
+   the spread. The population sigma of either core is about 0.32 LSB (0.318 from the capacitors and
+   0.06 LSB beside them), a margin of 0.18 LSB. A 30-seed figure then reads between 0.24 and 0.41 LSB in 95 % of draws and above 0.5 LSB in about 3 of 100,000,
+   so a redraw that moves the units in the netlist can move column_fpn anywhere in that range. Only
+   larger units would lower the population, as the sigma falls with the square root of the area.
+
+   The mean code moved too, by -0.17 LSB at slow_cold and -0.19 LSB at fast_hot (300 seeds). On the new
+   core inp sees 0.41 fF less from pix than from ramp, where the old core had 0.16 fF more. 0.57 fF of
+   2.2 pF is 0.026 % of gain, or 0.21 LSB at slow_cold. That gain is common to every column, so it is not
+   part of the FPN.
 
 Inputs beside the next column's
    Abutted, a column's inn bus on TopMetal2 ran 2 um from the next column's inp bus for about 335 um. A
