@@ -48,14 +48,17 @@ TM1_SHIELD = (ARRAY_X + UNIT - PLATE_INSET + 1.64, PITCH)
 RAMP = (74.25, 76.75)
 
 # Metal3 wires between the rows
-DROP_X = {"inp": INPUT_X["inp"], "inn": INPUT_X["inn"], "dp": 9.0, "dn": 15.0, "cs": AXIS, "out": 15.9,
-          "mid": 20.2, "cmp": 6.6}
+DROP_X = {"inp": INPUT_X["inp"], "inn": INPUT_X["inn"], "dp": 9.0, "dn": 15.0, "cs": AXIS, "out": 18.45,
+          "mid": 21.3, "cmp": 6.6}
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
 }
+
+# Metal4 line from ls_down's substrate tap up to the vss strap, which the clamp's drains join
+VSS_X = 3.0
 
 WIRE = 0.3  # Metal2 tracks and Metal3 drops
 STUB = 0.16  # Metal1 stubs, as wide as a device's contact strip
@@ -202,7 +205,7 @@ def draw_level_shifter(core):
     core.vwire("Metal1", well_tap + 0.5, rail - 0.15, row + 0.5, 0.3)
     core.tap(mp2, "left", rail)
     core.stack(well_tap + 0.5, row + 0.5, "Metal1", "TopMetal2")
-    core.stack(3.0, tap_y, "Metal1", "Metal4")
+    core.stack(VSS_X, tap_y, "Metal1", "Metal4")
 
     mid, cmp, out = rows_above(row + max(w), 3)
     core.track(mid, [core.stub(mn1, "right", mid), core.stub(mn2, "gate", mid), core.stub(mp2, "gate", mid),
@@ -213,7 +216,7 @@ def draw_level_shifter(core):
 
 
 def draw_vdd_row(core):
-    """Tail and its cascodes, comp_cs load, ls_down's first PMOS: one well on vdd."""
+    """Tail and its cascodes, comp_cs load and clamp, ls_down's first PMOS: one well on vdd."""
     rail = 22.0
     core.pcell("ntap1", 2.5, rail, w="19u", l="1u")
     row = rail + 2.0
@@ -223,35 +226,47 @@ def draw_vdd_row(core):
     lsp1 = core.mos("pmos", LS_DOWN["MP1"][1], LS_DOWN["MP1"][2], 18.8, row)
     for device in (mt1, mt2, mp1, lsp1):
         core.tap(device, "left", rail + 0.5)
-    a, vbp, c = rows_above(row + 4.0, 3)
+    # ls_down's out and mid take the lowest track, so that only the quiet drains lie beside vbp
+    c, a, vbp = rows_above(row + 4.0, 3)
 
-    row = c + 1.0
+    row = vbp + 1.0
     # each cascode's source strip right above its source's drain strip, so the two stubs are one
     mc1 = core.mos("pmos", 4.0, 1.0, mt1["right"] - 0.15, row)
     mc2 = core.mos("pmos", 4.0, 1.0, mt2["right"] - 0.15, row)
     mp2 = core.mos("pmos", 4.0, 1.0, mp1["right"] - 0.15, row)
-    implants(core, [mt1, mt2, mp1, lsp1, mc1, mc2, mp2], "pmos")
+    # comp_cs clamp, two halves with their drains outside on vss
+    clamp1 = core.mos("pmos", 4.0, 0.5, VSS_X - 0.15, row)
+    clamp2 = core.mos("pmos", 4.0, 0.5, clamp1["right"] + 0.15 + 0.42, row)
+    implants(core, [mt1, mt2, mp1, lsp1, mc1, mc2, mp2, clamp1, clamp2], "pmos")
     for cascode in (mc1, mc2, mp2):
         core.stub(cascode, "left", a, via=False)
     core.track(a, [core.stub(mt1, "right", a), core.stub(mt2, "right", a)])
     core.track(a, [core.stub(mp1, "right", a)])
-    core.track(a, [core.stub(lsp1, "right", a), DROP_X["mid"]])
     for device in (mt1, mt2, mp1):
         core.stub(device, "gate", vbp)
     core.across(vbp)
     core.track(c, [core.stub(lsp1, "gate", c), DROP_X["out"]])
+    core.track(c, [core.stub(lsp1, "right", c), DROP_X["mid"]])
+    # a vdd shield over out and mid, from ls_down's own source
+    core.track(a, [DROP_X["out"] + 0.15, core.stub(lsp1, "left", a), DROP_X["mid"] + 1.1])
 
-    d, vbpc = rows_above(row + 4.0, 2)
+    # the clamp's out track keeps one track clear of vbpc
+    d, vbpc, _, e = rows_above(row + 4.0, 4)
     core.track(d, [core.stub(mc1, "right", d), core.stub(mc2, "right", d), DROP_X["cs"]])
     core.track(d, [core.stub(mp2, "right", d), DROP_X["out"]])
-    for device in (mc1, mc2, mp2):
+    for device in (mc1, mc2, mp2, clamp1, clamp2):
         core.stub(device, "gate", vbpc)
     core.across(vbpc)
+    core.track(e, [core.stub(clamp1, "right", e), core.stub(clamp2, "left", e), DROP_X["out"]])
+    middle = row + 2.0
+    core.stack(clamp1["left"], middle, "Metal1", "Metal4")
+    core.stack(clamp2["right"], middle, "Metal1", "Metal4")
+    core.hwire("Metal4", VSS_X, clamp2["right"], middle, 0.5)
     well_top = row + 4.0 + 0.82
     core.box("NWell", 2.5 - 0.62, rail - 0.62, 2.5 + 19.0 + 0.62, well_top)
     core.stack(5.0, rail + 0.5, "Metal1", "TopMetal2")
     core.stack(14.0, rail + 0.5, "Metal1", "TopMetal2")
-    return well_top, {"vbp": vbp, "vbpc": vbpc, "mid": a, "out": [c, d], "cs": d}
+    return well_top, {"vbp": vbp, "vbpc": vbpc, "mid": c, "out": [c, d, e], "cs": d}
 
 
 def substrate_rail(core, y):
@@ -458,7 +473,7 @@ def draw(core):
     quiet = sum(STRAPS["vss_quiet"]) / 2
     core.vwire("Metal4", BUS_X["vss_quiet"], quiet - 0.5, max(centres["vss_quiet"]) + 0.5, 1.0)
     core.stack(BUS_X["vss_quiet"], quiet, "Metal4", "TopMetal2")
-    core.vwire("Metal4", 3.0, 2.0, STRAPS["vss"][0] + 1.0, 0.5)
+    core.vwire("Metal4", VSS_X, 2.0, STRAPS["vss"][0] + 1.0, 0.5)
 
     # Metal3 between the rows
     core.drop("inp", [switch_rows["inp"], pair_rows["inp"]], reach=[landing])
