@@ -28,6 +28,7 @@ VIEWS = {
     "hyst": "core extracted",
     "az_settle": "core extracted",
     "crosstalk": "three columns extracted together",
+    "streak": "core and the other columns extracted, bias on the schematic",
     "ramp_inl": "schematic",
     "ramp_ratio": "schematic",
     "shared_power": "schematic",
