@@ -11,8 +11,10 @@ SIGNAL_CODES = 256
 # The first row settles the circuit from its operating point and is not judged.
 ROWS = 3
 
-# Where the others' signal flip must lie against the column's, in codes, for the two judged rows.
-TOGETHER = (-10.0, 0.0)
+# Where the others' signal flip must lie against the column's, in codes, for the two judged rows. The
+# others sit nearer the buffer than the column, so "together" lands from about 2.6 codes after the
+# column (slow_cold) to 1 code ahead of it (fast_hot).
+TOGETHER = (-10.0, 10.0)
 EARLY_BEYOND = -100.0
 
 

@@ -21,8 +21,8 @@ Vfd fd_src 0 PWL(0 {fd_reset}
 + {row3 + 2*cycle} {fd_reset - 80m/sf_gain} {row3 + 6*cycle} {fd_reset}
 + {row3 + 480*cycle} {fd_reset} {row3 + 490*cycle} {fd_reset - 80m/sf_gain})
 
-* aggregate: 2 codes up after each release, so it flips first; 80 mV in the second row, so that it
-* flips 2 codes ahead of the column, and dark in the third, so that it flips 164 codes earlier
+* aggregate: 2 codes up after each release, as in the code bench; 80 mV in the second row, so that it
+* flips with the column, and dark in the third, so that it flips 164 codes earlier at tt
 Vagg agg_src 0 PWL(0 1.5
 + {row1 + 228*cycle} 1.5 {row1 + 230*cycle} {1.5 + 2*lsb}
 + {row2 + 2*cycle} {1.5 + 2*lsb} {row2 + 6*cycle} 1.5
