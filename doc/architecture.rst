@@ -34,7 +34,10 @@ ramp_buf  vdd vss vbr vbrc vin ramp               PMOS follower (1600u/1u) in it
 comp_pre  vdd vss vbp vbpc inp inn dp dn          PMOS pair (20u/1u) on a cascoded 4 uA tail, NMOS diode
                                                   loads with a cross-coupled pair at 0.775 of their width.
 comp_cs   vdd vss vbp vbpc in out                 NMOS common source on dp, cascoded 2 uA PMOS load,
-                                                  MIM band limit for a pole near 1.5 MHz.
+                                                  MIM band limit for a pole near 1.5 MHz, and a PMOS
+                                                  clamp (two 4u/0.5u) from out to vss with its gate
+                                                  on vbpc, so the load draws its 2 uA in both
+                                                  states.
 ls_down   vdd vddl vss in out                     3.3 V inverter of long, narrow devices (0.6u/3u over
                                                   0.3u/3u) that holds the through-current of a flip to
                                                   about 5 uA, then an hv inverter on vddl (1u/0.45u over
@@ -169,6 +172,42 @@ nanoseconds rather than a fraction of one. The bounce stays at 1.67 mV (tt), 1.1
 2.22 mV (fast_hot) against a budget of 8 mV. The code bench's post script measures it as the largest
 peak-to-peak of the three column rails inside the counted windows that it finds from the logic's
 signals (CI run on 50d9974, col_core extracted).
+
+The column among the others
+---------------------------
+
+The 255 other columns reach a column's decision through vbp, which they all share and which bias_gen
+restores only slowly (2 uA into 100 pF). Anything that changes the gate charge of the columns'
+devices on vbp when they flip moves every column's tail and load current for microseconds. The first
+comp_cs switched its load off at every flip, so its load device fell into triode, and the others'
+flip moved vbp by 12 mV and the code of a column that decided after them by up to 0.9 LSB. In an
+image that is a band beside every bright object. comp_cs now holds its output with a clamp on vbpc
+once the input device lets go, so the load stays saturated, and the comparator draws the same supply
+current before and after its decision. The column rails therefore no longer step when a row flips,
+which holds for a column in the middle of the row as well as at the ends.
+
+The streak bench (``benches/streak.sp``) converts one extracted column at 80 mV in the 0.5 V range
+beside the aggregate of the other 254 on the floorplan's rails, with bias_gen and the ramp from a
+200 ohm source through the line's ladder. Only the aggregate's swing changes from point to point, so
+its signal flip moves from 100 codes before the column's to 100 codes after it (-100, -30, -20, -10,
+-5, -2, 0, 2, 5, 10, 30 and 100 codes), and each point is one conversion with the ramp jumped close to
+the flips. The row streak holds the spread of the column's fractional code to 0.25 LSB. The table
+gives the spread on the design of commit 90e91e2 with the bench added and on the clamp's commit
+7295b32 (``signoff sim signoff/hosramp.toml streak``).
+
+========= ============== ===============
+corner    commit 90e91e2 with the clamp
+========= ============== ===============
+tt        1.07 LSB       0.127 LSB
+slow_cold 0.93 LSB       0.189 LSB
+fast_hot  1.21 LSB       0.185 LSB
+========= ============== ===============
+
+What is left is mostly the ramp line's load, which falls slightly as the others' inputs pass their
+crossing. On the whole circuit, the same 80 mV pixel converted with the others flipping with it and
+then 164 codes earlier reads fractional codes -0.009, 0.021 and 0.015 LSB apart at tt, slow_cold and
+fast_hot, where commit 90e91e2 read 0.438, 0.437 and 0.536 LSB (``signoff sim runs/long.toml
+streak_whole``, see the design notes).
 
 Start-up
 --------
@@ -306,8 +345,16 @@ side on the right.
   top plate leaves over the MIM edge onto the dp drop.
 - ls_down sits at the bottom, with its output PMOS in its own well on vddl. Its sizes are one table in the
   script, and its slots are drawn for gates up to 3 um long (the first stage's length).
+- The vdd row holds the tail, the comp_cs load and ls_down's first PMOS, with the cascodes and the
+  comp_cs clamp above them. The clamp's two halves sit at the left with their drains outside, joined
+  on Metal4 to the vss line of ls_down's substrate tap.
 
 Signals cross between the rows on Metal3, and az, azb, vbp and vbpc are Metal2 lines across the pitch.
+vbp is shared by every column, so only quiet nets run beside it. In the vdd row ls_down's out and mid
+take the lowest track, under a vdd shield from ls_down's own source, and the tail and load drains lie
+between them and vbp. The out drop runs between the comp_cs load and ls_down's PMOS rather than over
+the load's gate, and the clamp's out track keeps one track clear of vbpc. The extraction gives
+0.18 fF from out onto vbp, where the first layout had 0.82 fF, and no coupling from mid.
 
 ========== ========== ===================================================
 port       metal      where

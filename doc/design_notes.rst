@@ -315,6 +315,115 @@ Code bench over its CPU budget
    third result, and code took 500, 863 and 566 s at tt, slow_cold and fast_hot (commit f59c7a1) with the
    same figures. That leaves slow_cold little margin.
 
+The column among the others
+---------------------------
+
+Figures in this section come from ``signoff sim signoff/hosramp.toml streak`` (col_core extracted, the
+aggregate of the other 254 columns generated from the same extraction, bias_gen on the schematic) and
+from scratch copies of its decks under ``build/``, in which one path at a time was cut.
+
+Others' flips moved the column's decision
+   The streak bench on commit 90e91e2 read a spread of 1.07, 0.93 and 1.21 LSB at tt, slow_cold and
+   fast_hot, against the row's 0.25 LSB. At tt the fractional code was 163.77 with the others flipping
+   100 codes after the column, 163.95 with them 2 codes ahead, 164.54 with them 100 codes before and
+   164.84 with them 30 codes before. Each path was cut in a copy of the tt decks, over eight of the
+   twelve offsets (spread over the same eight points: 1.07 LSB).
+
+   ============================================================ ===========
+   path cut                                                     spread (LSB)
+   ============================================================ ===========
+   none                                                         1.07
+   ideal column rails (``rail_scale = 0``)                      1.04
+   column's ramp from a 200 ohm source of its own               1.04
+   aggregate on a bias_gen of its own                           0.085
+   aggregate on a vbp of its own, vbpc shared                   0.087
+   aggregate on a vbpc of its own, vbp shared                   1.07
+   aggregate's comp_pre tails on a bias of their own            1.25
+   aggregate's comp_cs load on a bias of its own                0.34
+   aggregate's wiring from out, mid and xl onto vbp cut         0.80
+   aggregate's comp_cs load on its own vbp and that wiring cut  0.086
+   ============================================================ ===========
+
+   So the path was vbp, shared by every column and restored only by the columns' leg of bias_gen (2 uA
+   into 100 pF, a time constant of a few microseconds). When the others flipped, each comp_cs output
+   rose to vdd, its cascode left saturation and its load device went into triode, and the change of
+   the load's gate charge, with the extracted coupling from out (0.82 fF) and from ls_down's mid
+   (0.31 fF) onto vbp, moved vbp by 12 mV at tt and vbpc by 22 mV. The 12 mV held about 1 us later,
+   while the rails had stepped by only 0.49 mV. A higher vbp lowers every column's tail and load
+   current, which slowed the decision by up to 0.9 LSB. vbpc moves the cascodes only, and 22 mV of it
+   did nothing measurable. The others' comp_cs outputs start to rise well before their cmp edges,
+   which is why offsets of +2 to +30 codes still moved the code.
+
+   comp_cs now has a clamp: two PMOS of 4u/0.5u from out to vss, with their gates on vbpc. Once the
+   input device lets go, out stops 0.12 to 0.17 V below the cascode's source, and the load's 2 uA flows
+   on through the clamp. The load stays saturated, its gate charge stays put, and the comparator draws
+   the same supply current in both states. After the others' flip the rails now move by 0.006 mV,
+   vbp by 0.9 mV and vbpc by 16 mV at tt (commit 7295b32), against 0.49, 12 and 22 mV before.
+   The mend does not rely on vbp following any rail, so a column in the middle of the row, where the
+   strap's step differs from the array's end, is covered as well.
+
+   What is left, about 0.1 LSB, is mostly the ramp. A column whose input has gone past its crossing
+   no longer drags the input pair's common source with its input, so the ramp line's load falls as the
+   others flip, and the far column's ramp lagged 0.03 to 0.06 mV less with the others 100 codes ahead.
+
+The same pixel beside the others and after them
+   ``signoff sim runs/long.toml streak_whole`` converts an 80 mV pixel in the 0.5 V range on the whole
+   circuit twice, after a dark row that is not judged: once with the aggregate at the same swing, so
+   that it flips within 3 codes of the column, and once with the aggregate dark, so that it flips 164
+   codes earlier at tt (179 at slow_cold and 149 at fast_hot, where the LSB differs). The figure is
+   the second fractional code less the first.
+
+   ========= ============== ==============
+   corner    commit 90e91e2 with the clamp
+   ========= ============== ==============
+   tt        0.438 LSB      -0.009 LSB
+   slow_cold 0.437 LSB      0.021 LSB
+   fast_hot  0.536 LSB      0.015 LSB
+   ========= ============== ==============
+
+   The first column ran on a copy of commit 90e91e2 with the run's deck added, and the second on the
+   clamp's core (uncommitted tree before 7295b32, same core). Both have col_core extracted and the
+   other blocks on the schematic. In the code bench at tt the 80 mV row's fractional code now lies
+   0.05 LSB below its prediction, where the CI run on 90e91e2 read 0.38 LSB above it.
+
+Second stage of two branches, and steering from the cascode's source
+   Before the clamp, two other mends were run on the aggregate. A second common-source branch on dn,
+   with its own load and band limit, 5 % narrower so that it switches where the first one does, kept
+   the supply current but not the timing: the branch on dp left saturation at the end of its slow
+   rise and the one on dn entered it at the start of its fall, so vbp and vbpc took pulses of about
+   8 and 19 mV at each flip and the spread was 0.88 LSB at tt. A PMOS from the load's cascode source to
+   vss, gated by vbpc, was too weak at 1u/4u to hold that node once the cascode turned off (it rose
+   from 2.88 to 3.20 V), and the spread was 0.55 LSB at tt (0.89 LSB at 0.5u/8u).
+
+Clamp alone left the wiring onto vbp
+   With the clamp in comp_cs and the first redrawn vdd row, where ls_down's out track still ran beside
+   vbp and the out drop crossed the comp_cs load's gate, the extraction gave 0.47 fF from out onto vbp,
+   and the streak row read 0.252, 0.263 and 0.295 LSB at tt, slow_cold and fast_hot (first attempt,
+   uncommitted tree before 7295b32). The out and mid tracks now take the lowest track of the
+   vdd row under a vdd shield from ls_down's own source, the out drop runs between the comp_cs load
+   and ls_down's PMOS, and the clamp's out track keeps one track clear of vbpc. The extraction gives
+   0.18 fF from out onto vbp and 0.002 fF from mid, and the row reads 0.127, 0.189 and 0.185 LSB
+   (second attempt, commit 7295b32).
+
+Streak bench jumped too close to the flips
+   The first streak deck ended the reset window 30 codes past the column's balance point, but the
+   switch pedestal, comp_cs's resting offset and the delay put a flip about 36 codes past its balance
+   point, so no reset flip fell inside the window. With the jump 10 codes below the others' balance point, the
+   others at -100 flipped 2.7 codes late, because their first stage had not recovered from the jump.
+   Each window now starts 40 codes below the first balance point in it, so every flip comes about
+   75 codes after the jump, and the post script fails a point whose others flip more than 1.5 codes
+   from where the point puts them. Its signal window mark no longer falls at the end of the run,
+   because a sample taken inside the fall from 2 to 0 read as a second reset window.
+
+Column FPN with the clamp's netlist
+   column_fpn read 0.257 LSB at slow_cold and 0.249 LSB at fast_hot with the clamp (``signoff sim
+   signoff/hosramp.toml fpn fpn_half``, core of 7295b32 before it was committed), against 0.352 and
+   0.332 in the CI run on c0dfe09, and column_fpn_half_range 0.225 and 0.260 LSB against 0.367 and
+   0.354. The clamp stays off until after each decision and only adds devices, and the
+   fixed seeds fall on the devices in netlist order, so we take the change for another draw of the
+   same spread. The capacitor ratio alone still gives about 0.32 LSB (see Column FPN on the extracted
+   core), so the row's margin should not be counted as larger than before.
+
 Layout
 ------
 
