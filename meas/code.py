@@ -148,8 +148,11 @@ def row_windows(data, signal_codes):
     return rows, period
 
 
-def column_flips(data, windows, period, name="cmp"):
-    """Each row's reset and signal flips of one column's cmp, in codes from the starts of the counted windows."""
+def column_flips(data, windows, period, name="cmp", signal=True):
+    """Each row's reset and signal flips of one column's cmp, in codes from the starts of the counted windows.
+
+    With signal false, only the reset flips, one a row.
+    """
     if name not in data:
         raise MeasurementError(f"missing vector {name}")
     time, cmp = data["time"], data[name]
@@ -157,9 +160,13 @@ def column_flips(data, windows, period, name="cmp"):
     flips = []
     for row in windows:
         reset = first_crossing(time, cmp, level, "rise", row.reset_ramp + period, row.reset_end, f"{name} (reset)")
-        signal = first_crossing(time, cmp, level, "rise", row.signal_ramp + period, row.signal_end,
-                                f"{name} (signal)")
-        flips.append(((reset - row.reset_start) / period, (signal - row.signal_start) / period))
+        reset = (reset - row.reset_start) / period
+        if not signal:
+            flips.append(reset)
+            continue
+        found = first_crossing(time, cmp, level, "rise", row.signal_ramp + period, row.signal_end,
+                               f"{name} (signal)")
+        flips.append((reset, (found - row.signal_start) / period))
     return flips
 
 
@@ -218,8 +225,8 @@ def rail_bounce(data, windows, rails=COLUMN_RAILS):
     return worst
 
 
-def measure_rows(data, signal_codes, latency=None):
-    """Every converted row of a whole-circuit run, in order.
+def measure_rows(data, signal_codes, latency=None, only=None):
+    """Every converted row of a whole-circuit run, in order, or those whose indices only lists.
 
     Flips count in codes from the nominal start of each window. The logic sees a flip latency codes
     later, so the windows that it counts are those flips from -latency to the window's length less
@@ -233,6 +240,10 @@ def measure_rows(data, signal_codes, latency=None):
             raise MeasurementError(f"missing vector {name}")
 
     windows, period = row_windows(data, signal_codes)
+    if only is not None:
+        if any(index < 0 or index >= len(windows) for index in only):
+            raise MeasurementError(f"rows {list(only)} asked for, {len(windows)} converted")
+        windows = [windows[index] for index in only]
     flips = column_flips(data, windows, period, "cmp")
     agg_level = midpoint(data["agg_cmp"], "agg_cmp")
     valid_level = midpoint(data["valid"], "valid")

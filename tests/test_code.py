@@ -387,3 +387,13 @@ def test_post_prints_the_shading(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["shading_lsb"]) == pytest.approx(0.25, abs=0.06)
     assert int(printed["near_code40"]) == 40
+
+
+# a subset of the rows
+def test_only_the_rows_asked_for_are_measured():
+    data = synthetic([(40, 0, 40), (80, 5, 80)])
+    row, = measure_rows(data, SIGNAL_CODES, only=(1,))
+    assert row.predicted == pytest.approx(80, abs=0.05)
+    assert row.reset_flip == pytest.approx(25.1 + 3.3, abs=0.1)
+    with pytest.raises(MeasurementError, match=r"rows \[2\] asked for, 2 converted"):
+        measure_rows(data, SIGNAL_CODES, only=(2,))
