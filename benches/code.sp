@@ -1,5 +1,6 @@
 hosramp whole circuit, 0.5 V range, rows of 40 mV and 80 mV and a dark row, far and near column
 .include $ROOT/benches/whole_circuit.spice
+.include $ROOT/benches/near_column.spice
 .model hosramp_logic_model d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/hosramp_w256.vvp"]
 
 * row timing of the 256-code build

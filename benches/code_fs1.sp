@@ -1,5 +1,6 @@
 hosramp whole circuit, 1.0 V range, one row of 120 mV, far and near column
 .include $ROOT/benches/whole_circuit.spice
+.include $ROOT/benches/near_column.spice
 .model hosramp_logic_model d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/hosramp_w256.vvp"]
 
 .param row1 = 90n

@@ -1,5 +1,6 @@
 linear_range: product window of 1024 codes, a first row, then rows just beyond and just inside the top
 .include $ROOT/benches/whole_circuit.spice
+.include $ROOT/benches/near_column.spice
 .model hosramp_logic_model d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/hosramp_w1024.vvp"]
 
 * range_high = 1 selects the 1.0 V range. The floating-diffusion levels come from pixel_levels.sp,

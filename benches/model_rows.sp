@@ -1,5 +1,6 @@
 model_rows: whole circuit, the first row after power-up, for the column model's comparison
 .include $ROOT/benches/whole_circuit.spice
+.include $ROOT/benches/near_column.spice
 
 * The command that runs this deck fills in the logic build's window (1024 or 256 codes) and the
 * end of the row where the deck marks them with a dollar sign, and sets the parameters below.

@@ -1,5 +1,5 @@
-* whole column ADC: shared ramp path, the far column under test, the near column, the aggregate of the
-* other 254 columns along the ramp line, level shifters and logic
+* whole column ADC: shared ramp path, the far column under test, the aggregate of the other 254 columns
+* along the ramp line, level shifters and logic; benches/near_column.spice adds the near column
 * The deck defines the stimulus: vfd (floating diffusion), vagg (aggregate line), range_sel and the logic model.
 .include $ROOT/spice/col_core.spice
 .include $ROOT/build/bench/col_agg.spice
@@ -80,14 +80,6 @@ Rrow row_src row 1k
 Isink vdd_pix isink 4u
 Rfd fd_src fd 10k
 
-* near column with a pixel of its own on the same floating diffusion, its cmp into a counter's input cell
-Xnear vdd_col vddl_col vss_col vss_quiet vbp vbpc pix_near ramp_near az azb cmp_near col_core
-Xnear_cmp_wire cmp_near vss_col cparasitic c=5f
-Xnear_cmp_in cmp_near_b cmp_near vddl_logic vss_logic sg13g2_inv_1
-Xpix_near vdd_pix 0 fd_near row isink_near pix_near bench_pixel
-Isink_near vdd_pix isink_near 4u
-Rfd_near fd_src fd_near 10k
-
 * the other 254 columns, one flip two codes ahead of the column under test
 * Their cmp lines carry 254 wires to the counters (5 fF each) and 254 counter inputs (2 fF each).
 Xagg vdd_col vddl_col vss_col vss_quiet vbp vbpc agg_pix ramp_a1 ramp_a2 ramp_a3 ramp_a4 ramp_a5 ramp_a6
@@ -113,7 +105,6 @@ Xlogic vddl_logic vss_logic clk rst_n start range_sel cmp az_l azb_l ramp_rst_l 
 * held inputs near their auto-zero level; the first auto-zero, 2 us long, forgets these values.
 .ic v(vrc)=0
 .ic v(xcol.inp)=0.8 v(xcol.inn)=0.8 v(xagg.inp)=0.8 v(xagg.inn)=0.8
-.ic v(xnear.inp)=0.8 v(xnear.inn)=0.8
 
 * Plain Newton from zero strays with the bias filter unsettled, and at slow_cold gmin and source stepping
 * then failed too, leaving only the transient fallback. Go straight to gmin stepping, as the ramp benches do.
