@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 
 RTL := rtl/hosramp_seq.sv rtl/hosramp_counter.sv rtl/hosramp_ctrl.sv rtl/hosramp_cosim.sv
-COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp
+COSIM_IMAGES := $(BUILD)/rtl/hosramp_w1024.vvp $(BUILD)/rtl/hosramp_w256.vvp $(BUILD)/rtl/hosramp_w160.vvp
 
 .PHONY: all rtl model bench layout layout-png test test-python test-rtl test-rtl-mutants test-cosim test-mutants logic-bench signoff crossings flow clean
 
@@ -18,7 +18,7 @@ test-python:
 test-mutants:
 	$(PYTHON) tests/mutants/run_mutants.py
 
-# d_cosim images, product and whole-circuit window lengths
+# d_cosim images: the product's window, the code benches' and the shorter one of the bright-row benches
 rtl: $(COSIM_IMAGES)
 
 $(BUILD)/rtl/hosramp_w%.vvp: $(RTL)

@@ -20,6 +20,8 @@ SAMPLE = re.compile(r"^(\S+) sample \d+$")
 VIEWS = {
     "code": "whole circuit, core extracted",
     "code_fs1": "whole circuit, core extracted",
+    "bright_row": "whole circuit, core extracted",
+    "bright_row_fs1": "whole circuit, core extracted",
     "fpn": "core extracted",
     "fpn_half": "core extracted",
     "noise": "core extracted",
