@@ -46,8 +46,8 @@ Vaz_long azs_long 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 {trow} 0 {trow + 5n} {vdd}
 Vazb_long azbs_long 0 pwl(0 0 1u 0 1.005u {vdd} {trow} {vdd} {trow + 5n} 0
 + {trow + late*cycle} 0 {trow + late*cycle + 5n} {vdd})
 
-* Ramp: reset at the previous row's end, then the new row's pre-ramp from cycle 10 to 70 and park
-Vramp ramps 0 pwl(0 {vpark} 1.5u {vpark} 1.52u {v0} {trow + 10*cycle} {v0} {trow + 70*cycle} {vpark})
+* Ramp: reset at the previous row's end, then the new row's pre-ramp from cycle 40 to 100 and park
+Vramp ramps 0 pwl(0 {vpark} 1.5u {vpark} 1.52u {v0} {trow + 40*cycle} {v0} {trow + 100*cycle} {vpark})
 
 * Pixel lines: a bright previous row leaves its line 1 V below reset until the new row's reset
 * level returns in the first 50 cycles; a dark one stays at reset.

@@ -27,11 +27,11 @@ Rramp_vss 0 vss_ramp {r_ramp_vss}
 Rlogic_vddl vddl_pad vddl_logic {r_logic_vddl}
 
 * controls on the logic's vddl, level-shifted as in the product
-Vrst rst_l 0 PWL(0 {vddl} {t0 + 10*cycle} {vddl} {t0 + 10*cycle + edge} 0
+Vrst rst_l 0 PWL(0 {vddl} {t0 + 40*cycle} {vddl} {t0 + 40*cycle + edge} 0
 + {t0 + 210*cycle} 0 {t0 + 210*cycle + edge} {vddl} {t0 + 250*cycle} {vddl} {t0 + 250*cycle + edge} 0
 + {t0 + 418*cycle} 0 {t0 + 418*cycle + edge} {vddl} {t0 + 628*cycle} {vddl} {t0 + 628*cycle + edge} 0)
-Ven en_l 0 PWL(0 0 {t0 + 10*cycle} 0 {t0 + 10*cycle + edge} {vddl}
-+ {t0 + 70*cycle} {vddl} {t0 + 70*cycle + edge} 0 {t0 + 250*cycle} 0 {t0 + 250*cycle + edge} {vddl}
+Ven en_l 0 PWL(0 0 {t0 + 40*cycle} 0 {t0 + 40*cycle + edge} {vddl}
++ {t0 + 100*cycle} {vddl} {t0 + 100*cycle + edge} 0 {t0 + 250*cycle} 0 {t0 + 250*cycle + edge} {vddl}
 + {t0 + 418*cycle} {vddl} {t0 + 418*cycle + edge} 0 {t0 + 628*cycle} 0 {t0 + 628*cycle + edge} {vddl})
 Vrng rng_l 0 PWL(0 0 {t0} 0 {t0 + edge} {range_high*vddl})
 Vaz az_l 0 PWL(0 {vddl} {t0 + 200*cycle} {vddl} {t0 + 200*cycle + edge} 0)

@@ -8,11 +8,11 @@ IREF vref iref 2u
 
 * row controls as the sequencer drives them, 1.0 V range, 1024-code signal window
 .param cycle = 10n
-VRST rst_src 0 PWL(0 {vdd} {10*cycle} {vdd} {10*cycle + 1n} 0
+VRST rst_src 0 PWL(0 {vdd} {40*cycle} {vdd} {40*cycle + 1n} 0
 + {210*cycle} 0 {210*cycle + 1n} {vdd} {250*cycle} {vdd} {250*cycle + 1n} 0
 + {418*cycle} 0 {418*cycle + 1n} {vdd} {628*cycle} {vdd} {628*cycle + 1n} 0
 + {1692*cycle} 0 {1692*cycle + 1n} {vdd})
-VEN en_src 0 PWL(0 0 {10*cycle} 0 {10*cycle + 1n} {vdd} {70*cycle} {vdd} {70*cycle + 1n} 0
+VEN en_src 0 PWL(0 0 {40*cycle} 0 {40*cycle + 1n} {vdd} {100*cycle} {vdd} {100*cycle + 1n} 0
 + {250*cycle} 0 {250*cycle + 1n} {vdd} {418*cycle} {vdd} {418*cycle + 1n} 0
 + {628*cycle} 0 {628*cycle + 1n} {vdd} {1692*cycle} {vdd} {1692*cycle + 1n} 0)
 VRNG rng_src 0 {vdd}

@@ -14,7 +14,7 @@ INL_STEP = 64
 INL_POINTS = 29
 
 # the ramp's cycles in a row, as hosramp_seq counts them
-PRE_START_CYCLE = 10
+PRE_START_CYCLE = 40
 RELEASE_CYCLE = 200
 DRIFT_CYCLES = 20
 OFFSET_CODES = 100

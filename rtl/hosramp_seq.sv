@@ -26,8 +26,11 @@ module hosramp_seq #(
 );
 
   // row timing in cycles from the row's start
-  localparam int PRE_START = 10;
-  localparam int AZ_START = 70;
+  // The park holds the integrator in reset for 40 cycles. The pixel lines return to their reset
+  // level at the row's start and kick the ramp line, and while the buffer carries that kick its
+  // gate charge differs from its settled value. Released earlier, vrc keeps that charge.
+  localparam int PRE_START = 40;
+  localparam int AZ_START = 100;
   localparam int RELEASE_START = 200;
   localparam int RETURN_START = 210;
   localparam int RESET_RAMP_START = 250;

@@ -18,6 +18,7 @@ START, SLOPE, LAG = 0.76, 97.5e3, 65e-9
 HOLD_STEP, OFFSET = -1.3e-3, -0.4e-3
 BOW = 2e-3
 T0 = 85.2e-9
+PRE = model_params.PRE_START_CYCLE
 
 
 def ramp_record(bow=BOW, lag=LAG, step=2e-9, offset=OFFSET, drift=0.0):
@@ -27,15 +28,15 @@ def ramp_record(bow=BOW, lag=LAG, step=2e-9, offset=OFFSET, drift=0.0):
     cycle = (t - T0) / PERIOD
     enable = np.zeros_like(t)
     ramp = np.full_like(t, START)
-    for first, last in ((10, 70), (250, 418), (628, 10000)):
+    for first, last in ((PRE, PRE + 60), (250, 418), (628, 10000)):
         enable[(cycle >= first) & (cycle < last)] = 3.3
 
     def lagged(since):
         return SLOPE * (since - lag * (1 - np.exp(-since / lag)))
 
-    pre = (cycle >= 10) & (cycle < 70)
-    ramp[pre] = START + lagged((cycle[pre] - 10) * PERIOD)
-    held = (cycle >= 70) & (cycle < 210)
+    pre = (cycle >= PRE) & (cycle < PRE + 60)
+    ramp[pre] = START + lagged((cycle[pre] - PRE) * PERIOD)
+    held = (cycle >= PRE + 60) & (cycle < 210)
     park = SLOPE * 60 * PERIOD + HOLD_STEP
     ramp[held] = START + park + drift * np.clip((cycle[held] - 179) / 20, 0, 1)
     returning = (cycle >= 210) & (cycle < 250)

@@ -163,7 +163,7 @@ module tb_hosramp;
 
   always @(posedge clk) cycle_count++;
 
-  always @(posedge ramp_en) if (tracing && row_origin < 0) row_origin = cycle_count - 10;
+  always @(posedge ramp_en) if (tracing && row_origin < 0) row_origin = cycle_count - 40;
 
   always @(negedge clk) begin
     if (tracing && {az, ramp_rst, ramp_en, tx_win, valid, rng, 1'b0} !== seen) begin
@@ -178,7 +178,7 @@ module tb_hosramp;
     int cycle;
     bit ok;
     // az ramp_rst ramp_en tx_win valid, from each change
-    want = '{"10:10100", "70:10000", "200:00000", "210:01000", "250:00100", "418:01000",
+    want = '{"40:10100", "100:10000", "200:00000", "210:01000", "250:00100", "418:01000",
              "428:01010", "628:00100", $sformatf("%0d:01001", RESULT_CYCLE),
              $sformatf("%0d:11000", ROW_CYCLES)};
     trace.delete();

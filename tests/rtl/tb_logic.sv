@@ -8,7 +8,7 @@ module tb_logic;
 
   parameter int SIGNAL_CODES = 1024;
 
-  localparam int PRE_START = 10;
+  localparam int PRE_START = 40;
   localparam int LEAD = 40;
   localparam int RESET_CODES = 128;
   localparam int RESULT_CYCLE = 668 + SIGNAL_CODES;
