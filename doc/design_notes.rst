@@ -215,6 +215,15 @@ First row after start-up
    stays (55.5 against 45.5 codes in the code bench at tt on 4db6f73), so the short return did not cause
    it. We have not found its cause; the bias still settling from the operating point is a candidate.
 
+   Most of it was the memory of the row before (see Reset flip lost after a bright row). In the code bench
+   the second row follows a 40 mV row, whose pixel lines' return kicks the ramp line, and every later row
+   also starts its pre-ramp with the ramp line still falling from the last signal ramp. The first row
+   has neither. With the 10-cycle park the code bench at tt read N_reset 56.4, 46.4 and 52.9 in its three
+   rows (on 90e91e2), and with the 40-cycle park 56.4, 54.9 and 54.7 at tt and 51.5, 52.5 and 52.3 at
+   slow_cold (on 3793fbb), col_core extracted. At fast_hot the bright_row bench still reads the first row
+   4.7 codes later than the second (62.3 against 57.6), and that part has no cause found yet. It moves
+   N_reset only.
+
 First row of a linear-range run
    The first two-row linear-range run (0.5 V range, tt) put the beyond row first. It read 1023, but only
    because a run's first row counts N_reset about 9 codes high (59.0 against 49.6 in the second row),
@@ -314,6 +323,114 @@ Code bench over its CPU budget
    outputs as a readout would. The code bits now leave the bridges directly and the run stops after the
    third result, and code took 500, 863 and 566 s at tt, slow_cold and fast_hot (commit f59c7a1) with the
    same figures. That leaves slow_cold little margin.
+
+Reset flip lost after a bright row
+   The first run of the bright_row bench (a dark row, a row whose pixel line and aggregate fall 1.26 and
+   1.20 V, then a 40 mV row, 0.5 V range, tt) gave no figure. In the third row cmp was already high when
+   the reset ramp started, so its reset flip came before the ramp itself, at about -70 codes against
+   54.9 in the row before. The post stopped on the missing flip, which fails both rows. This was
+   ``signoff sim signoff/hosramp.toml bright_row --corner tt`` on the uncommitted tree before
+   the mend (col_core extracted, the rest on the schematic).
+
+   To find the node that holds the error we ran a scratch copy of that deck with 0 V sources in the
+   follower's drain, the buffer's bias drain, both ramp_gen branches and the reset switch, and saved the
+   nodes of the ramp path. The table compares the row after the dark row with the row after the
+   saturated one, at the cycles of the row that matter (far end of the ramp line, currents in uA).
+
+   =========================== ============== ============== ==============
+   node                        cycle          after dark     after bright
+   =========================== ============== ============== ==============
+   ramp line, far end (mV)     6 (peak)       767            1211
+   follower current            6 (peak)       534            4863
+   follower current            9.9 (reset     557            2652
+                               released)
+   vrc (mV)                    9.9            0.0            -12.8
+   vrc (mV)                    30             8.2            -50.8
+   xagg.inp (mV)               8 (peak)       782            935
+   vrc (mV)                    199            26.70          -34.32
+   ramp line, far end (mV)     199            787.57         726.64
+   follower Vsg (mV)           199            760.87         760.96
+   follower current            199            505.9          505.9
+   bias current (vbr, vbrc)    199            505.91         505.94
+   vbr (mV)                    199            2261.56        2261.55
+   vbrc (mV)                   199            1893.57        1892.39
+   xagg.inp (mV)               199            809.12         809.07
+   =========================== ============== ============== ==============
+
+   At the release of auto-zero every node is back to its value after a dark row except vrc, which is
+   61.0 mV low, and the ramp line is low by the same 61 mV. The bias leg is not involved: the buffer's
+   bias current differs by 0.03 uA and vbr by 0.01 mV. The ramp_gen branches deliver 1.044 uA in both
+   rows. What moves vrc is the follower's own gate. The return of the pixel lines kicks the ramp line up
+   during the park, and the follower sinks up to 4.9 mA to pull it back. ramp_rst let go at cycle 10 while
+   the follower still carried 2.65 mA at a Vsg of 968 mV. As the kick died away over the next 20 cycles
+   the Vsg fell to its settled 761 mV, and the gate, about 5 pF on vrc, gave its charge to the now
+   floating 21 pF integrator (-50.8 mV against +8.2 mV at cycle 30). A buffer that drives both ways would
+   not help, because the charge comes from the gate of whichever device carries the kick.
+
+   The fix holds ramp_rst for the first 40 cycles of the row (the park), and the pre-ramp runs from cycle
+   40 to 99. The release of auto-zero stays at cycle 200, so nothing after it moves. We looked for a fix
+   in the circuit first. The charge is the kick current times the follower's transit time (Cg/gm), so a
+   wider follower moves as much of it. Keeping it off vrc needs a stage whose input device carries a
+   constant current, such as a super source follower or an amplifier ahead of the follower. With the
+   line parked at 0.76 V there is no room below it for the shunt device's gate, and an amplifier puts a
+   slow pole inside the 40-cycle return before the reset ramp. A larger integrating capacitor cuts the
+   error only in proportion, and 125 codes need more than a factor of 15. The longer park needs no new
+   device, and the kick is over well inside it. With the pre-ramp at 40 to 99 the bright_row bench at tt
+   read a shift of +0.98 codes (scratch RTL, and 0.86 codes with a park of 50).
+
+   The shorter hold after the pre-ramp costs auto-zero settling. az_settle with the pre-ramp at 40 to 100
+   read 0.164 LSB at fast_hot against 0.118 LSB with the old timing (0.202 LSB with a park of 50), so we
+   kept 40 cycles.
+
+   With the 40-cycle park the four rows read as below (``signoff sim signoff/hosramp.toml bright_row`` and
+   ``bright_row_fs1`` at each corner, on the uncommitted tree before beec3c3 whose content 3793fbb
+   commits, col_core extracted, the other blocks on the schematic). Both lines fell 1.20 V or more in the
+   saturated row at every corner (the column's 1.255 to 1.263 V).
+
+   ================================= ========= ========= ========= ==========
+   row                               tt        slow_cold fast_hot  limit
+   ================================= ========= ========= ========= ==========
+   bright_row_reset_shift (codes)    0.98      0.83      1.26      -8 to 8
+   ..._full_range (codes)            0.56      0.47      0.71      -8 to 8
+   bright_row_code_error (LSB)       -0.013    -0.007    -0.019    -0.5 to 0.5
+   ..._full_range (LSB)              -0.011    -0.037    -0.017    -0.5 to 0.5
+   ================================= ========= ========= ========= ==========
+
+Reset flip after a range change
+   After a range change the next row's reset flip moved as well (design review R37). We ran seven rows of
+   the 160-code build at tt with the range alternating every row, every row dark but the last three
+   (40 mV in the 0.5 V range, 100 mV in the 1.0 V range, 40 mV in the 0.5 V range), and the aggregate dark
+   throughout, with the sequencer of 90e91e2 and with that of 3793fbb (a scratch bench on the tree of
+   3793fbb, col_core extracted). The reference is a row after a dark row of its own range, from the bright-row
+   benches at tt.
+
+   ==================================== ============= ===============
+   row                                  10-cycle park 40-cycle park
+   ==================================== ============= ===============
+   0.5 V after a dark 0.5 V row         54.08         54.93
+   0.5 V after a dark 1.0 V row         50.32, 50.28  54.23, 54.20
+   0.5 V after a 1.0 V row at 100 mV    50.18         54.17
+   1.0 V after a dark 1.0 V row                       48.41
+   1.0 V after a dark 0.5 V row         48.48, 48.51  48.74, 48.69
+   1.0 V after a 0.5 V row at 40 mV     48.47         48.67
+   ==================================== ============= ===============
+
+   A 0.5 V row after a dark 1.0 V row flipped 3.8 codes early with the short park. The 1.0 V range's
+   signal ramp ends twice as high, and the line was still falling from it when the reset switch let go.
+   With the 40-cycle park that shift is 0.7 codes. The rows after a signal row moved by less than 0.15
+   codes in both cases, because only the column's own line swung here. The larger shifts that the review
+   measured came with the array swinging, which is the bright row's case, so both have the same cause and
+   the same fix.
+
+Bright-row benches near their CPU budget
+   Three rows of the 256-code build would take about 950 s of CPU at slow_cold, over the 15 minutes a
+   bench may take. The bright-row benches use a 160-code build (836 cycles a row), which still leaves 22
+   codes after the 40 mV row's signal flip at slow_cold in the 0.5 V range, and they leave the near
+   column out, since it serves only the shading. The near column moved to ``benches/near_column.spice``,
+   which the code, code_fs1, linear_range and model benches include, so their circuit is unchanged.
+   ngspice's analysis time of the bright_row and bright_row_fs1 runs on 3793fbb's content was 817 and
+   726 s at tt, 773 and 796 s at slow_cold, and 830 and 852 s at fast_hot, with the machine busy
+   with other runs. That is within the budget, with about 100 s to spare at slow_cold.
 
 Layout
 ------
