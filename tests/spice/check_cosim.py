@@ -27,9 +27,9 @@ TOLERANCE = 2e-9
 
 # edges against the row timing table, in cycles from the row's start
 EDGES = [
-    ("ramp_en_l", "rise", [10, 250, 628]),
-    ("ramp_en_l", "fall", [70, 418, 668 + SIGNAL_CODES]),
-    ("ramp_rst_l", "fall", [10, 250, 628]),
+    ("ramp_en_l", "rise", [40, 250, 628]),
+    ("ramp_en_l", "fall", [100, 418, 668 + SIGNAL_CODES]),
+    ("ramp_rst_l", "fall", [40, 250, 628]),
     ("ramp_rst_l", "rise", [210, 418, 668 + SIGNAL_CODES]),
     ("az_l", "fall", [200]),
     ("azb_l", "rise", [200]),
