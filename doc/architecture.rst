@@ -58,7 +58,8 @@ Conversion timing
 -----------------
 
 One cycle is 10 ns and one code is one cycle. A row lasts 676 + S cycles, where S is the signal window's
-length (1024 in the product, 256 in the whole-circuit benches), so 1700 cycles (17.0 us) in the product.
+length (1024 in the product, 256 in the code benches and 160 in the bright-row benches), so 1700 cycles
+(17.0 us) in the product.
 
 =============== ============================================================================
 cycles          action
