@@ -109,3 +109,8 @@ Xlogic vddl_logic vss_logic clk rst_n start range_sel cmp az_l azb_l ramp_rst_l 
 * Plain Newton from zero strays with the bias filter unsettled, and at slow_cold gmin and source stepping
 * then failed too, leaving only the transient fallback. Go straight to gmin stepping, as the ramp benches do.
 .option noopiter
+
+* Trapezoidal integration instead of the configuration's gear. On this netlist it takes about 30% fewer
+* Newton iterations (2.5 us of code_fs1 at tt: 35320 against 45352) at the clock edges' timepoints,
+* which keeps each whole-circuit bench inside its CPU budget. This line must follow the header's .option.
+.option method=trap
